@@ -1,0 +1,31 @@
+KABRU-PHASE whole quantizer, mean code at five DC inputs
+.include $ROOT/spice/kabru_core.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/decoder.spice
+.include $ROOT/trim/codes.spice
+
+vdda vdda 0 {vdd}
+vccd vccd 0 {vdd}
+* one step every 1.6 us, kept in step with kabru.post
+vin vin_drive 0 pwl(
++ 0.000u 0.600 1.800u 0.600 1.801u 0.700 3.400u 0.700
++ 3.401u 0.800 5.000u 0.800 5.001u 0.900 6.600u 0.900
++ 6.601u 1.000)
+vclk clk_drive 0 pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)
+ven en_drive 0 pulse(0 {vdd} 100n 0.5n 0.5n 1 2)
+vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vtrim1 trim1 0 {vdd*floor(trim_code/2)}
+xbench vdda vccd vin_drive clk_drive en_drive trim0 trim1
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 clk en kabru_fixture
+xlogic clk en tap0 tap1 tap2 tap3 tap4 tap5 tap6 code0 code1 code2 code3 kabru_decoder_logic
+
+.save v(vin_drive) v(clk) v(tap0) v(code0) v(code1) v(code2) v(code3)
+.tran 0.5n 8.2u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata quantizer.dat v(vin_drive) v(clk) v(tap0) v(code0) v(code1) v(code2) v(code3)
+.endc
+.end

@@ -1,0 +1,190 @@
+"""Waveform measurements for the KABRU-PHASE benches.
+
+Every function raises MeasurementError on input it cannot read, so that a
+bench whose data are missing or garbled fails instead of printing a figure.
+"""
+
+import math
+
+import numpy as np
+
+PHASES = 14
+TAPS = 7
+
+
+# restorer outputs in a running ring: tap0 rises, tap1 falls, ... tap6 rises,
+# then each in the same order the other way
+RING_ORDER = [(k % TAPS, 1 if (k % TAPS % 2 == 0) != (k >= TAPS) else -1) for k in range(PHASES)]
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+
+    if not header:
+        raise MeasurementError(f"{path}: no header line")
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two data rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path}: a row is not numeric or has a missing column") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {len(header)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise MeasurementError(f"{path}: no column {name}")
+        columns[name] = data[:, header.index(name)]
+
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+
+    # ngspice repeats a time point at breakpoints
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return {name: column[keep] for name, column in columns.items()}
+
+
+def crossings(time, value, level, direction):
+    """Interpolated times at which value crosses level, rising (+1) or falling (-1)."""
+    if direction not in (1, -1):
+        raise MeasurementError("direction must be +1 or -1")
+    above = value > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, level, start, stop):
+    """Mean frequency from rising crossings in [start, stop]; a stopped ring gives 0."""
+    edges = crossings(time, value, level, 1)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        return 0.0
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def nonlinearity_pct(x, y):
+    """Largest deviation of y from its least-squares line, as a share of the line's span over x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) != len(y) or len(x) < 3:
+        raise MeasurementError("need at least three points of x and y")
+    slope, intercept = np.polyfit(x, y, 1)
+    span = abs(slope) * (x.max() - x.min())
+    if not span > 1e-9 * np.max(np.abs(y)):
+        raise MeasurementError("the best-fit line is flat")
+    return 100.0 * np.max(np.abs(y - (slope * x + intercept))) / span
+
+
+def tap_events(time, taps, level, start, stop):
+    """Every crossing of every tap in [start, stop], sorted, as (time, tap, direction)."""
+    events = []
+    for tap, value in enumerate(taps):
+        for direction in (1, -1):
+            for when in crossings(time, value, level, direction):
+                if start <= when <= stop:
+                    events.append((when, tap, direction))
+    events.sort()
+    return events
+
+
+def phase_steps(time, taps, level, start, stop):
+    """Mean length of each of the 14 phase steps, as a fraction of the mean step.
+
+    A step is keyed by the crossing that opens it, (tap, direction), and the
+    crossings must follow the ring's order, period after period.
+    """
+    events = tap_events(time, taps, level, start, stop)
+    if len(events) < 2 * PHASES + 1:
+        raise MeasurementError(f"only {len(events)} tap crossings, fewer than two periods")
+
+    keys = [(tap, direction) for _, tap, direction in events]
+    offset = RING_ORDER.index(keys[0])
+    order = RING_ORDER[offset:] + RING_ORDER[:offset]
+    for position, key in enumerate(keys):
+        if key != order[position % PHASES]:
+            raise MeasurementError(f"crossing {position} breaks the ring order")
+
+    # whole periods only
+    count = ((len(events) - 1) // PHASES) * PHASES
+    times = np.array([when for when, _, _ in events[:count + 1]])
+    steps = np.diff(times)
+    mean_step = (times[-1] - times[0]) / count
+    fractions = {}
+    for position, key in enumerate(order):
+        fractions[key] = float(np.mean(steps[position::PHASES]) / mean_step)
+    return fractions
+
+
+def step_error_max(fractions):
+    """Worst absolute phase-step error, in steps."""
+    if len(fractions) != PHASES:
+        raise MeasurementError(f"{len(fractions)} steps, not {PHASES}")
+    return max(abs(fraction - 1.0) for fraction in fractions.values())
+
+
+def advances(time, taps, level, clock_edges):
+    """Number of tap crossings in each interval between consecutive clock edges."""
+    events = np.sort(np.concatenate([
+        crossings(time, value, level, direction)
+        for value in taps for direction in (1, -1)]))
+    counts = np.searchsorted(events, clock_edges[1:], side="right") \
+        - np.searchsorted(events, clock_edges[:-1], side="right")
+    return counts
+
+
+def sample_code(time, bits, level, instants):
+    """Code read from output bits (least significant first) at the given instants."""
+    code = np.zeros(len(instants), dtype=int)
+    for weight, value in enumerate(bits):
+        code += (np.interp(instants, time, value) > level).astype(int) << weight
+    return code
+
+
+def code_error_max(codes, phase_advances):
+    """Largest difference between each clock's code and the ring's phase advance."""
+    codes = np.asarray(codes)
+    phase_advances = np.asarray(phase_advances)
+    if len(codes) != len(phase_advances) or len(codes) == 0:
+        raise MeasurementError("codes and advances differ in length or are empty")
+    return int(np.max(np.abs(codes - phase_advances)))
+
+
+def swing_time(time, taps, enable_time, supply):
+    """Time from enable until every tap has completed one rail-to-rail transition.
+
+    A tap that never completes one gives infinity, which fails any limit.
+    """
+    low, high = 0.1 * supply, 0.9 * supply
+    worst = 0.0
+    for value in taps:
+        after = time >= enable_time
+        if not np.any(after):
+            raise MeasurementError("the record ends before enable")
+        start_level = np.interp(enable_time, time, value)
+        if start_level < 0.5 * supply:
+            reached = np.nonzero(after & (value >= high))[0]
+        else:
+            reached = np.nonzero(after & (value <= low))[0]
+        if len(reached) == 0:
+            return math.inf
+        worst = max(worst, time[reached[0]] - enable_time)
+    return worst

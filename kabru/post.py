@@ -1,0 +1,146 @@
+"""Figures of the transistor benches, from the waveforms that each deck writes.
+
+Run after a deck by signoff as `python3 -m kabru.post BENCH`, with the run's
+folder in SIGNOFF_DIR and its supply in SIGNOFF_VDD.  Prints `name = value`.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kabru import measure
+from kabru.measure import MeasurementError
+
+SAMPLE_RATE = 50e6
+TAP_NAMES = [f"v(tap{index})" for index in range(measure.TAPS)]
+
+# input schedules, in step with the decks' pwl sources
+TUNING_INPUTS = [0.6 + 0.05 * step for step in range(9)]
+TUNING_FIRST, TUNING_PERIOD, TUNING_SETTLE = 0.2e-6, 1.0e-6, 0.25e-6
+QUANTIZER_INPUTS = [0.6 + 0.1 * step for step in range(5)]
+QUANTIZER_FIRST, QUANTIZER_PERIOD, QUANTIZER_SETTLE = 0.2e-6, 1.6e-6, 0.3e-6
+CLOCKS = 64
+CODE_NAMES = [f"v(code{bit})" for bit in range(4)]
+
+# the decoder's two sampling ranks: the code shown after clock edge m is the
+# phase advance between edges m - 3 and m - 2
+LATENCY = 2
+READ_DELAY = 10e-9
+TRACKING_START = 0.6e-6
+TRACKING_CLOCKS = 256
+
+
+def windows(first, period, settle, count):
+    """Measurement window of each input step: it starts settle after the step."""
+    return [(first + step * period + settle, first + (step + 1) * period) for step in range(count)]
+
+
+def check_input(columns, name, window, expected):
+    inside = (columns["time"] >= window[0]) & (columns["time"] < window[1])
+    value = columns[name][inside]
+    if len(value) == 0 or np.max(np.abs(value - expected)) > 1e-3:
+        raise MeasurementError(f"{name} is not {expected:.3f} V in {window}")
+
+
+def tuning(folder, supply):
+    columns = measure.read_wrdata(folder / "tuning.dat", ["time", "v(vin_drive)", "v(tap0)"])
+    frequencies = []
+    for level, window in zip(TUNING_INPUTS, windows(TUNING_FIRST, TUNING_PERIOD, TUNING_SETTLE, len(TUNING_INPUTS))):
+        check_input(columns, "v(vin_drive)", window, level)
+        frequencies.append(measure.frequency(columns["time"], columns["v(tap0)"], supply / 2, *window))
+    frequencies = np.array(frequencies)
+    for level, value in zip(TUNING_INPUTS, frequencies):
+        print(f"freq_mhz_{round(level * 1000)}mv = {value / 1e6:.4f}")
+    print(f"gain_mhz_per_v = {np.polyfit(TUNING_INPUTS, frequencies, 1)[0] / 1e6:.3f}")
+    print(f"nonlinearity_pct = {measure.nonlinearity_pct(TUNING_INPUTS, frequencies):.4f}")
+
+
+def phase(folder, supply):
+    columns = measure.read_wrdata(folder / "phase.dat", ["time"] + TAP_NAMES)
+    time = columns["time"]
+    fractions = measure.phase_steps(time, [columns[name] for name in TAP_NAMES], supply / 2, time[0], time[-1])
+    for index, (tap, direction) in enumerate(fractions):
+        print(f"step{index}_tap{tap}_{'rise' if direction > 0 else 'fall'} = {fractions[(tap, direction)]:.4f}")
+    print(f"step_error_max = {measure.step_error_max(fractions):.4f}")
+
+
+def startup(folder, supply):
+    columns = measure.read_wrdata(folder / "startup.dat", ["time", "v(en)"] + TAP_NAMES)
+    enable = measure.crossings(columns["time"], columns["v(en)"], supply / 2, 1)
+    if len(enable) != 1:
+        raise MeasurementError(f"enable rises {len(enable)} times, not once")
+    taps = [columns[name] for name in TAP_NAMES]
+    print(f"swing_time_us = {1e6 * measure.swing_time(columns['time'], taps, enable[0], supply):.4f}")
+
+
+def clock_edges(columns, supply):
+    return measure.crossings(columns["time"], columns["v(clk)"], supply / 2, 1)
+
+
+def quantizer(folder, supply):
+    names = ["time", "v(vin_drive)", "v(clk)", "v(tap0)"] + CODE_NAMES
+    columns = measure.read_wrdata(folder / "quantizer.dat", names)
+    time = columns["time"]
+    edges = clock_edges(columns, supply)
+    bits = [columns[name] for name in CODE_NAMES]
+    means, ratios = [], []
+    for level, window in zip(QUANTIZER_INPUTS, windows(QUANTIZER_FIRST, QUANTIZER_PERIOD, QUANTIZER_SETTLE, len(QUANTIZER_INPUTS))):
+        check_input(columns, "v(vin_drive)", window, level)
+        inside = edges[edges >= window[0]][:CLOCKS]
+        if len(inside) < CLOCKS or inside[-1] + READ_DELAY > window[1]:
+            raise MeasurementError(f"fewer than {CLOCKS} clocks in {window}")
+        means.append(float(np.mean(measure.sample_code(time, bits, supply / 2, inside + READ_DELAY))))
+        ratios.append(measure.frequency(time, columns["v(tap0)"], supply / 2, *window) / SAMPLE_RATE)
+    for level, mean, ratio in zip(QUANTIZER_INPUTS, means, ratios):
+        print(f"mean_code_{round(level * 1000)}mv = {mean:.4f}")
+        print(f"ring_ratio_{round(level * 1000)}mv = {ratio:.4f}")
+    print(f"code_rise_min = {np.min(np.diff(means)):.6f}")
+    print(f"code_span = {means[-1] - means[0]:.4f}")
+    print(f"ring_ratio_max = {max(ratios):.5f}")
+
+
+def tracking(folder, supply):
+    names = ["time", "v(clk)"] + TAP_NAMES + CODE_NAMES
+    columns = measure.read_wrdata(folder / "tracking.dat", names)
+    time = columns["time"]
+    edges = clock_edges(columns, supply)
+    first = np.searchsorted(edges, TRACKING_START)
+    shown = edges[first:first + TRACKING_CLOCKS]
+    if len(shown) < TRACKING_CLOCKS or shown[-1] + READ_DELAY > time[-1]:
+        raise MeasurementError(f"fewer than {TRACKING_CLOCKS} clocks after {TRACKING_START} s")
+
+    codes = measure.sample_code(time, [columns[name] for name in CODE_NAMES], supply / 2, shown + READ_DELAY)
+    intervals = edges[first - LATENCY - 1:first - LATENCY + TRACKING_CLOCKS]
+    phase_advances = measure.advances(time, [columns[name] for name in TAP_NAMES], supply / 2, intervals)
+    errors = np.abs(codes - phase_advances)
+    print(f"clocks = {len(codes)}")
+    print(f"code_min = {codes.min()}")
+    print(f"code_max = {codes.max()}")
+    print(f"clocks_in_error = {np.count_nonzero(errors)}")
+    print(f"code_error_max = {measure.code_error_max(codes, phase_advances)}")
+
+
+BENCHES = {"quantizer": quantizer, "tracking": tracking, "tuning": tuning, "phase": phase, "startup": startup}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m kabru.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        supply = float(os.environ["SIGNOFF_VDD"])
+        BENCHES[arguments[0]](folder, supply)
+    except (KeyError, ValueError) as error:
+        print(f"missing or bad environment: {error}", file=sys.stderr)
+        return 1
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,178 @@
+import math
+
+import numpy as np
+import pytest
+
+from kabru import measure
+from kabru.measure import MeasurementError
+
+SUPPLY = 1.8
+EDGE = 0.2e-9
+
+
+def ring_waveforms(steps, periods, start=10e-9, resolution=0.05e-9):
+    """Seven restorer outputs of an ideal ring whose 14 steps last the given times."""
+    times = [start]
+    for _ in range(periods):
+        for step in steps:
+            times.append(times[-1] + step)
+    time = np.arange(0.0, times[-1] + 5e-9, resolution)
+    taps = []
+    for tap in range(7):
+        level = 0.0 if tap % 2 == 0 else SUPPLY
+        points_t, points_v = [0.0], [level]
+        for index, when in enumerate(times[:-1]):
+            if index % 7 != tap:
+                continue
+            target = SUPPLY - level
+            points_t += [when - EDGE / 2, when + EDGE / 2]
+            points_v += [level, target]
+            level = target
+        points_t.append(time[-1])
+        points_v.append(level)
+        taps.append(np.interp(time, points_t, points_v))
+    return time, taps, times
+
+
+def test_crossings_rising_and_falling():
+    time = np.linspace(0, 1e-6, 100001)
+    value = 0.9 - 0.9 * np.cos(2 * np.pi * 5e6 * time)
+    rising = measure.crossings(time, value, 0.9, 1)
+    falling = measure.crossings(time, value, 0.9, -1)
+    assert rising[0] == pytest.approx(50e-9, abs=1e-11)
+    assert falling[0] == pytest.approx(150e-9, abs=1e-11)
+    assert len(rising) == 5
+
+
+def test_frequency_of_square_wave():
+    time = np.linspace(0, 2e-6, 400001)
+    value = np.where((time * 12.5e6) % 1 < 0.5, SUPPLY, 0.0)
+    assert measure.frequency(time, value, 0.9, 0, 2e-6) == pytest.approx(12.5e6, rel=1e-3)
+
+
+def test_stopped_ring_is_zero_hz():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.frequency(time, np.full_like(time, 1.8), 0.9, 0, 1e-6) == 0.0
+
+
+def test_nonlinearity_of_known_bow():
+    x = np.array([0.6, 0.8, 1.0])
+    y = np.array([10.0, 20.0 + 0.6, 30.0])
+    # residuals -0.2, +0.4, -0.2 on a span of 20
+    assert measure.nonlinearity_pct(x, y) == pytest.approx(2.0)
+    assert measure.nonlinearity_pct(x[::-1], y[::-1]) == pytest.approx(2.0)
+    assert measure.nonlinearity_pct(x, y[::-1]) == pytest.approx(2.0)
+
+
+def test_nonlinearity_needs_points():
+    with pytest.raises(MeasurementError):
+        measure.nonlinearity_pct([0.6, 1.0], [1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        measure.nonlinearity_pct([0.6, 0.8, 1.0], [1.0, 1.0, 1.0])
+
+
+@pytest.mark.parametrize("long_step,short_step", [(3, 10), (10, 3)])
+def test_phase_steps_find_the_long_and_short_step(long_step, short_step):
+    step = 3e-9
+    steps = [step] * 14
+    steps[long_step] = 1.3 * step
+    steps[short_step] = 0.8 * step
+    time, taps, _ = ring_waveforms(steps, periods=6)
+    fractions = measure.phase_steps(time, taps, 0.9, 0, time[-1])
+    order = list(fractions)
+    mean = sum(steps) / 14
+    assert fractions[order[long_step]] == pytest.approx(1.3 * step / mean, abs=1e-3)
+    assert fractions[order[short_step]] == pytest.approx(0.8 * step / mean, abs=1e-3)
+    assert measure.step_error_max(fractions) == pytest.approx(1.3 * step / mean - 1, abs=1e-3)
+
+
+def test_phase_steps_start_on_the_rising_edge_of_tap0():
+    time, taps, _ = ring_waveforms([3e-9] * 14, periods=3)
+    order = list(measure.phase_steps(time, taps, 0.9, 0, time[-1]))
+    assert order[0] == (0, 1)
+    assert order[1] == (1, -1)
+    assert order[7] == (0, -1)
+
+
+def test_phase_steps_refuse_a_swapped_tap():
+    time, taps, _ = ring_waveforms([3e-9] * 14, periods=4)
+    taps[2], taps[4] = taps[4], taps[2]
+    with pytest.raises(MeasurementError):
+        measure.phase_steps(time, taps, 0.9, 0, time[-1])
+
+
+def test_phase_steps_refuse_a_stopped_ring():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasurementError):
+        measure.phase_steps(time, [np.zeros_like(time)] * 7, 0.9, 0, 1e-6)
+
+
+@pytest.mark.parametrize("errors,worst", [((0.2, -0.3), 0.3), ((-0.2, 0.3), 0.3), ((0.25, -0.1), 0.25)])
+def test_step_error_max_takes_either_sign(errors, worst):
+    fractions = {(tap, 1): 1.0 for tap in range(14)}
+    fractions[(0, 1)] += errors[0]
+    fractions[(5, 1)] += errors[1]
+    assert measure.step_error_max(fractions) == pytest.approx(worst)
+
+
+def test_advances_count_crossings_between_edges():
+    step = 3e-9
+    time, taps, events = ring_waveforms([step] * 14, periods=3)
+    edges = np.array([events[0] - 1e-9, events[0] + 4.5 * step, events[0] + 10.5 * step])
+    assert list(measure.advances(time, taps, 0.9, edges)) == [5, 6]
+
+
+def test_sample_code_weights_bits_least_first():
+    time = np.array([0.0, 1.0])
+    bits = [np.full(2, SUPPLY), np.zeros(2), np.zeros(2), np.full(2, SUPPLY)]
+    assert list(measure.sample_code(time, bits, 0.9, [0.5])) == [9]
+
+
+@pytest.mark.parametrize("codes,phase_advances", [([3, 5, 7], [3, 5, 5]), ([7, 5, 3], [5, 5, 3]), ([3, 5, 5], [3, 7, 5])])
+def test_code_error_max_in_any_order(codes, phase_advances):
+    assert measure.code_error_max(codes, phase_advances) == 2
+
+
+def test_code_error_counts_a_wrapped_code():
+    assert measure.code_error_max([0], [14]) == 14
+
+
+def test_swing_time_takes_the_slowest_tap():
+    time = np.linspace(0, 4e-6, 4001)
+    first = np.interp(time, [0, 0.5e-6, 0.6e-6, 4e-6], [0, 0, SUPPLY, SUPPLY])
+    second = np.interp(time, [0, 1.2e-6, 1.3e-6, 4e-6], [SUPPLY, SUPPLY, 0, 0])
+    for taps in ([first, second], [second, first]):
+        assert measure.swing_time(time, taps, 0.1e-6, SUPPLY) == pytest.approx(1.19e-6, abs=2e-9)
+
+
+def test_swing_time_of_a_stuck_tap_is_infinite():
+    time = np.linspace(0, 4e-6, 4001)
+    assert math.isinf(measure.swing_time(time, [np.zeros_like(time)], 0.1e-6, SUPPLY))
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-9 1.5 2.5\n 1e-9 1.5 2.5\n 2e-9 2 3\n")
+    columns = measure.read_wrdata(path, ["time", "v(b)"])
+    assert list(columns["time"]) == [0, 1e-9, 2e-9]
+    assert list(columns["v(b)"]) == [2, 2.5, 3]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n 0 1\n",
+    " time v(a)\n 0 1\n 1e-9 x\n",
+    " time v(a)\n 0 1\n 1e-9\n",
+    " time v(b)\n 0 1\n 1e-9 2\n",
+    " time v(a)\n 1e-9 1\n 0 2\n",
+])
+def test_read_wrdata_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(path, ["time", "v(a)"])
+
+
+def test_read_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(tmp_path / "absent.dat", ["time"])

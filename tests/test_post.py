@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from kabru import measure, post
+from kabru.measure import MeasurementError
+from tests import synthetic
+from tests.synthetic import SUPPLY
+
+
+def staircase(time, levels, first, period):
+    index = np.clip(((time - first) // period).astype(int), 0, len(levels) - 1)
+    return np.array(levels)[index]
+
+
+def tuning_file(folder, bow_at=None):
+    time = np.arange(0, 9.2e-6, 0.05e-9)
+    frequencies = [10e6 + 40e6 * (level - 0.6) for level in post.TUNING_INPUTS]
+    if bow_at is not None:
+        frequencies[bow_at] += 0.3e6
+    phase = np.zeros_like(time)
+    vin = staircase(time, post.TUNING_INPUTS, post.TUNING_FIRST, post.TUNING_PERIOD)
+    rate = staircase(time, frequencies, post.TUNING_FIRST, post.TUNING_PERIOD)
+    phase = np.cumsum(rate) * (time[1] - time[0])
+    tap = np.where(phase % 1 < 0.5, SUPPLY, 0.0)
+    synthetic.write(folder / "tuning.dat", {"time": time, "v(vin_drive)": vin, "v(tap0)": tap})
+    return frequencies
+
+
+@pytest.mark.parametrize("bow_at", [2, 6])
+def test_tuning_reports_the_bow(tmp_path, capsys, bow_at):
+    frequencies = tuning_file(tmp_path, bow_at)
+    post.tuning(tmp_path, SUPPLY)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = measure.nonlinearity_pct(post.TUNING_INPUTS, frequencies)
+    assert float(figures["nonlinearity_pct"]) == pytest.approx(expected, rel=0.05)
+    assert float(figures["freq_mhz_600mv"]) == pytest.approx(10.0, rel=2e-3)
+    assert float(figures["freq_mhz_1000mv"]) == pytest.approx(26.0, rel=2e-3)
+
+
+def test_tuning_refuses_a_wrong_schedule(tmp_path):
+    tuning_file(tmp_path)
+    path = tmp_path / "tuning.dat"
+    text = path.read_text().replace("v(vin_drive)", "v(spare)")
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        post.tuning(tmp_path, SUPPLY)
+
+
+def quantized_record(time, events, clock, codes_from_phase):
+    taps = synthetic.taps_from_events(time, events)
+    edges = np.arange(clock / 2, time[-1], clock)
+    phase_at = np.searchsorted(events, edges - 1e-15)
+    codes = codes_from_phase(phase_at)
+    bits = []
+    for bit in range(4):
+        levels = ((codes >> bit) & 1) * SUPPLY
+        bits.append(np.concatenate(([0.0], levels))[np.searchsorted(edges, time, side="right")])
+    return taps, edges, bits
+
+
+def test_tracking_finds_a_code_off_by_two(tmp_path, capsys):
+    time = np.arange(0, 6e-6, 0.05e-9)
+    events = synthetic.ring_event_times(lambda t: 2.3e-9 + 1.2e-9 * np.sin(2 * np.pi * 1e5 * t), 0.3e-6, 6e-6)
+    clock = 20e-9
+    wrong = {}
+
+    def codes(phase_at):
+        # shown after edge m: the advance from edge m - 3 to edge m - 2
+        advance = np.diff(phase_at, prepend=phase_at[0])
+        shown = np.concatenate(([0, 0], advance[:-2]))
+        wrong["index"] = len(shown) // 2
+        shown[wrong["index"]] += 2
+        return shown
+
+    taps, edges, bits = quantized_record(time, events, clock, codes)
+    columns = {"time": time, "v(clk)": synthetic.clock(time, edges)}
+    columns.update({f"v(tap{index})": tap for index, tap in enumerate(taps)})
+    columns.update({f"v(code{bit})": value for bit, value in enumerate(bits)})
+    synthetic.write(tmp_path / "tracking.dat", columns)
+    post.tracking(tmp_path, SUPPLY)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["code_error_max"] == "2"
+    assert figures["clocks_in_error"] == "1"
+    assert int(figures["code_max"]) > int(figures["code_min"])
+
+
+def test_startup_time_from_enable(tmp_path, capsys):
+    time = np.arange(0, 3e-6, 0.1e-9)
+    events = synthetic.ring_event_times(lambda t: 5e-9, 0.7e-6, 3e-6)
+    taps = synthetic.taps_from_events(time, events)
+    enable = np.where(time > 0.2e-6, SUPPLY, 0.0)
+    columns = {"time": time, "v(en)": enable}
+    columns.update({f"v(tap{index})": tap for index, tap in enumerate(taps)})
+    synthetic.write(tmp_path / "startup.dat", columns)
+    post.startup(tmp_path, SUPPLY)
+    figure = capsys.readouterr().out.split(" = ")[1]
+    # tap6 completes its first swing 6 steps after the first event
+    assert float(figure) == pytest.approx(0.5 + 0.03 + 0.0001, abs=0.002)
+
+
+def test_missing_record_fails(tmp_path):
+    for bench in post.BENCHES.values():
+        with pytest.raises(MeasurementError):
+            bench(tmp_path, SUPPLY)
