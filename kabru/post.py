@@ -61,8 +61,8 @@ def phase(folder, supply):
     columns = measure.read_wrdata(folder / "phase.dat", ["time"] + TAP_NAMES)
     time = columns["time"]
     fractions = measure.phase_steps(time, [columns[name] for name in TAP_NAMES], supply / 2, time[0], time[-1])
-    for index, (tap, direction) in enumerate(fractions):
-        print(f"step{index}_tap{tap}_{'rise' if direction > 0 else 'fall'} = {fractions[(tap, direction)]:.4f}")
+    for tap, direction in measure.RING_ORDER:
+        print(f"step_tap{tap}_{'rise' if direction > 0 else 'fall'} = {fractions[(tap, direction)]:.4f}")
     print(f"step_error_max = {measure.step_error_max(fractions):.4f}")
 
 

@@ -102,3 +102,25 @@ def test_missing_record_fails(tmp_path):
     for bench in post.BENCHES.values():
         with pytest.raises(MeasurementError):
             bench(tmp_path, SUPPLY)
+
+
+@pytest.mark.parametrize("start", [0.3e-6, 0.3e-6 + 7.5e-9])
+def test_phase_names_steps_by_their_opening_edge(tmp_path, capsys, start):
+    time = np.arange(0, 1.4e-6, 0.05e-9)
+    lengths = [3e-9] * 14
+    lengths[10] = 4.5e-9
+    lengths[3] = 1.5e-9
+    events = 0.1e-6 + np.cumsum([0.0] + [lengths[index % 14] for index in range(400)])
+    events = events[events < 1.4e-6]
+    taps = synthetic.taps_from_events(time, events)
+    keep = time >= start
+    columns = {"time": time[keep]}
+    columns.update({f"v(tap{index})": tap[keep] for index, tap in enumerate(taps)})
+    synthetic.write(tmp_path / "phase.dat", columns)
+    post.phase(tmp_path, SUPPLY)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the first event is tap0 rising, so step 10 opens on tap3 rising and step 3 on tap3 falling
+    assert float(figures["step_tap3_rise"]) == pytest.approx(1.5, abs=0.01)
+    assert float(figures["step_tap3_fall"]) == pytest.approx(0.5, abs=0.01)
+    assert float(figures["step_error_max"]) == pytest.approx(0.5, abs=0.01)
+
