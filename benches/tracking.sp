@@ -6,7 +6,8 @@ KABRU-PHASE whole quantizer tracking a 100 kHz sine for 256 clocks
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
-vin vin_drive 0 sin(0.8 0.18 100k 0.6u)
+* starts at the trough, so the 256 clocks sweep the whole input range once
+vin vin_drive 0 sin(0.8 0.18 100k 0.6u 0 -90)
 vclk clk_drive 0 pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)
 ven en_drive 0 pulse(0 {vdd} 100n 0.5n 0.5n 1 2)
 vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}

@@ -5,33 +5,15 @@ import pytest
 
 from kabru import measure
 from kabru.measure import MeasurementError
-
-SUPPLY = 1.8
-EDGE = 0.2e-9
+from tests import synthetic
+from tests.synthetic import SUPPLY
 
 
 def ring_waveforms(steps, periods, start=10e-9, resolution=0.05e-9):
     """Seven restorer outputs of an ideal ring whose 14 steps last the given times."""
-    times = [start]
-    for _ in range(periods):
-        for step in steps:
-            times.append(times[-1] + step)
+    times = start + np.cumsum([0.0] + list(steps) * periods)
     time = np.arange(0.0, times[-1] + 5e-9, resolution)
-    taps = []
-    for tap in range(7):
-        level = 0.0 if tap % 2 == 0 else SUPPLY
-        points_t, points_v = [0.0], [level]
-        for index, when in enumerate(times[:-1]):
-            if index % 7 != tap:
-                continue
-            target = SUPPLY - level
-            points_t += [when - EDGE / 2, when + EDGE / 2]
-            points_v += [level, target]
-            level = target
-        points_t.append(time[-1])
-        points_v.append(level)
-        taps.append(np.interp(time, points_t, points_v))
-    return time, taps, times
+    return time, synthetic.taps_from_events(time, times[:-1]), times
 
 
 def test_crossings_rising_and_falling():

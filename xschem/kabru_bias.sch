@@ -2,8 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
-S {* topology: res_high_po offset reference with unit copies for bleed, subtraction and trim,
-* lvt diode pfet mirror on igm, vin-gated replica above the subtracting sink, diode pair for vbn and vbp}
+S {}
 E {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=vssa}
@@ -345,3 +344,5 @@ C {lab_pin.sym} 1020 1010 0 1 {name=l229 lab=vbp}
 C {lab_pin.sym} 980 1040 0 0 {name=l230 lab=en_n}
 C {lab_pin.sym} 1020 1070 0 1 {name=l231 lab=vssa}
 C {lab_pin.sym} 1020 1040 0 1 {name=l232 lab=vssa}
+C {code.sym} -800 -800 0 0 {name=topology only_toplevel=false place=header value="* topology: res_high_po offset reference with unit copies for bleed, subtraction and trim,
+* lvt diode pfet mirror on igm, vin-gated replica above the subtracting sink, diode pair for vbn and vbp"}

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
-S {* topology: single static inverter, long-channel pfet_01v8_lvt over nfet_01v8}
+S {}
 E {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=vssa}
@@ -38,3 +38,4 @@ near 0.45 uA, crowbar included, on a 3 ns ring edge} 120 -140 0 0 0.2 0.2 {}
 T {minimum W. L set with the pfet so the tap
 crossings of rising and falling ring edges
 come out evenly spaced into a dfxtp_1 D pin} 120 60 0 0 0.2 0.2 {}
+C {code.sym} -800 -800 0 0 {name=topology only_toplevel=false place=header value="* topology: single static inverter, long-channel pfet_01v8_lvt over nfet_01v8"}

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
-S {* topology: hybrid seven-stage ring, stage 0 active-load common source, stages 1 to 6 current-starved inverters}
+S {}
 E {}
 C {iopin.sym} -1600 -500 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -1600 -460 0 0 {name=p2 lab=vssa}
@@ -534,3 +534,4 @@ and pull-down units change state once a half period and
 kick their line by 15 to 30 mV, which at the diode's
 impedance speeds one half of the period against the other.
 lvt so both stay inverted at the line voltage} 2680 -100 0 0 0.2 0.2 {}
+C {code.sym} -800 -800 0 0 {name=topology only_toplevel=false place=header value="* topology: hybrid seven-stage ring, stage 0 active-load common source, stages 1 to 6 current-starved inverters"}

@@ -23,7 +23,25 @@ trim bits) keeps the ring running at the lowest input.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic netlists (no block is drawn yet, and the real-number model is
+not built yet), from one `signoff run signoff/kabru.toml` in a clean clone by `.ci/run`.
+The worst corner of tt, ss_cold and ff_hot is shown, with the trim code 0 at each.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Code span, 0.6 to 1.0 V | at least 6 codes | 6.78 codes | ff_hot | met |
+| Smallest code rise between inputs | at least 1/64 code | 1.55 codes | ff_hot | met |
+| Ring frequency over sample rate | below 13/14 | 0.848 | tt | met |
+| Code error on a 100 kHz sine | at most 1 step | 1 step (4 of 256 clocks) | tt | met |
+| Analog supply current at 0.8 V | at most 40 uA (goal 25) | 26.9 uA | tt | met (goal missed) |
+| Tuning nonlinearity | at most 1.5% | 1.61% | ff_hot | missed, pending |
+| Phase-step error, 3 sigma of 30 samples | at most 0.3 step | 0.24 step | tt | met |
+| Start-up to full swing | at most 2 us | 0.021 us | ff_hot, 85 C | met |
+| SNDR, model | at least 34 dB | not built | | pending |
+| Model against transistors | within 3% | not built | | pending |
+| Logic bench, reset test, routed decoder | | not built | | pending |
+
+The datasheet (doc/datasheet.rst) gives every corner and the error terms.
 
 ## Blocks
 
