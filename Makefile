@@ -2,7 +2,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := kabru_gm kabru_bias kabru_ring kabru_restorer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist test clean
+.PHONY: all netlist setup test check clean
 
 all: netlist cosim
 
@@ -15,8 +15,13 @@ build/netlist/%.spice: xschem/%.sch
 		-o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+setup:
+	python3 -m pip install -q -r requirements.txt
+
 test:
 	python3 -m pytest -q tests
+
+check: setup all test
 
 include mk/decoder.mk
 

@@ -210,8 +210,9 @@ mend named in the plan for supply pushing, is the next candidate, in the corner 
 Sign-off run times
 ~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/kabru.toml`` took 7 min 42 s on 8 cores. Minutes of one thread, from
-the run folders' times:
+``bash .ci/run`` in a fresh clone with an empty HOME took 8 min 7 s on 8 cores, of which
+``signoff run signoff/kabru.toml`` took 7 min 43 s and the build and tests 18 s. Minutes of
+one thread for each bench, from the times of its run folders:
 
 .. list-table::
    :header-rows: 1
@@ -221,25 +222,25 @@ the run folders' times:
      - CPU minutes
    * - quantizer
      - 3
-     - 9.9
+     - 9.8
    * - tracking
      - 1
-     - 2.6
+     - 2.7
    * - supply
      - 1
-     - 0.6
+     - 0.8
    * - tuning
      - 3
-     - 5.6
+     - 5.8
    * - phase
      - 30
-     - 14.5
+     - 12.8
    * - startup
      - 6
-     - 3.4
+     - 3.9
    * - faults (supply and tracking reruns)
      - 2
-     - 2.6 wall
+     - 2.6 (wall)
 
 Design failures
 ---------------

@@ -68,7 +68,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pend
 | Step | Command |
 |---|---|
 | Set up and run the main job (build, tests, sign-off) | `bash .ci/run` |
-| Run the tests | `make all test` |
+| Set up, build and run the tests | `make check` |
 | One bench at one corner | `signoff sim signoff/kabru.toml BENCH --corner tt` |
 | Choose the trim codes | `signoff sim signoff/kabru.toml trim --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m kabru.trim write build/signoff/kabru.sim.trim` |
 
