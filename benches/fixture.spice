@@ -1,7 +1,5 @@
-* kabru_fixture: kabru_core as every transistor bench sees it. vin comes through a
-* 2 kOhm source, clock and enable through kit buffers, and each tap drives the D pin
-* of a sky130_fd_sc_hd__dfxtp_1 clocked at 50 MHz. The analog supply vdda is kept
-* apart from the logic supply vccd so that its current can be read alone.
+* kabru_fixture: kabru_core with its source, drivers and sampler loads.
+* vdda feeds the analog core alone, so that its current can be read apart from vccd.
 
 .subckt kabru_fixture vdda vccd vin_drive clk_drive en_drive trim_code_0 trim_code_1
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 clk en

@@ -22,8 +22,10 @@ and stands in the pending list.
        span its gm R at 0.6 V is near 2.8 at tt and 2 at ss_cold, a 1.3 to 2.5%
        deviation from the best-fit line against 1.5% for the whole ring.
      - serious
-     - A bleed sink of about 1.5 uA keeps gm R above 8 at ss_cold and 0.6 V. A matched
-       copy is taken off after the igm mirror.
+     - A bleed sink of about 1.5 uA keeps gm R up at ss_cold and 0.6 V, and a matched
+       copy is taken off after the igm mirror. Simulation gave gm R of 4.9 at ss_cold,
+       not 8, and a 0.94% follower bow against its 0.8% share. Reaching 8 would cost
+       about 3.6 uA more.
      - kabru_gm sweep at 9 inputs (design notes); tuning bench
    * - R2
      - The top code's corner spread left out the follower's V_GS, so the 1.0 V code at

@@ -1,8 +1,4 @@
-"""Figures of the transistor benches, from the waveforms that each deck writes.
-
-Run after a deck by signoff as `python3 -m kabru.post BENCH`, with the run's
-folder in SIGNOFF_DIR and its supply in SIGNOFF_VDD.  Prints `name = value`.
-"""
+"""Figures of the transistor benches, from the waveforms that each deck writes."""
 
 import os
 import sys
