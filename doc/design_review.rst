@@ -102,7 +102,7 @@ and stands in the pending list.
        (ring0 rising 0.46 step late, from bias kicks and the load's drain). Stage 0 now
        has a 1.5 I_b load, a 3 I_b pull-down and a re-sized input device, with 1 pF on
        each bias line. The suggested 1.67 I_b pull-down left 0.33 step.
-     - phase bench at 0.6, 0.8 and 1.0 V (design notes)
+     - phase_step_error row at 0.8 V; phase bench at 0.6, 0.8 and 1.0 V (design notes)
    * - S2
      - The bleed sink sits at the follower's source voltage (tens of mV at ss_cold and
        0.6 V) while its subtracting copy sits near vbn, so the subtraction removes too
@@ -111,7 +111,8 @@ and stands in the pending list.
      - The bow was 0.36% at ss_cold, not the 1.5% estimated. Two lvt replicas of the
        follower, gated by vin, hold the subtracting sink at the follower's source
        voltage, and the error falls to 0.02%. kabru_bias gains a vin port.
-     - gm_bias_case2 block bench at tt, ss_cold and ff_hot (design notes)
+     - bleed_subtraction row of the project's configuration (at most 0.2% at every
+       corner); gm_bias_case2 block bench with and without the replica (design notes)
    * - S3
      - In a single row in loop order ring6 returns across six stage pitches, about
        1.5 fF more than the other nodes, which costs about 0.18 step once extracted.

@@ -81,17 +81,31 @@ def frequency(time, value, level, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def nonlinearity_pct(x, y):
-    """Largest deviation of y from its least-squares line, as a share of the line's span over x."""
+def line_deviation(x, y):
+    """Largest deviation of y from its least-squares line, and the line's span over x."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if len(x) != len(y) or len(x) < 3:
         raise MeasurementError("need at least three points of x and y")
     slope, intercept = np.polyfit(x, y, 1)
-    span = abs(slope) * (x.max() - x.min())
+    return np.max(np.abs(y - (slope * x + intercept))), abs(slope) * (x.max() - x.min())
+
+
+def nonlinearity_pct(x, y):
+    """Largest deviation of y from its least-squares line, as a share of the line's span over x."""
+    deviation, span = line_deviation(x, y)
     if not span > 1e-9 * np.max(np.abs(y)):
         raise MeasurementError("the best-fit line is flat")
-    return 100.0 * np.max(np.abs(y - (slope * x + intercept))) / span
+    return 100.0 * deviation / span
+
+
+def bow_share_pct(x, error, signal):
+    """Largest deviation of an error term from its own line, as a share of the signal's span."""
+    deviation, _ = line_deviation(x, error)
+    _, span = line_deviation(x, signal)
+    if not span > 1e-9 * np.max(np.abs(signal)):
+        raise MeasurementError("the signal's best-fit line is flat")
+    return 100.0 * deviation / span
 
 
 def tap_events(time, taps, level, start, stop):

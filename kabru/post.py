@@ -118,7 +118,18 @@ def tracking(folder, supply):
     print(f"code_error_max = {measure.code_error_max(codes, phase_advances)}")
 
 
-BENCHES = {"quantizer": quantizer, "tracking": tracking, "tuning": tuning, "phase": phase, "startup": startup}
+def bleed(folder, supply):
+    columns = measure.read_wrdata(folder / "bleed.dat", ["v(vin_drive)", "bleed", "subtracted", "ib"])
+    vin = columns["v(vin_drive)"]
+    if len(vin) != 9 or abs(vin[0] - 0.6) > 1e-6 or abs(vin[-1] - 1.0) > 1e-6:
+        raise MeasurementError("the sweep is not nine inputs from 0.6 to 1.0 V")
+    error = columns["bleed"] - columns["subtracted"]
+    print(f"bleed_0v6_ua = {1e6 * columns['bleed'][0]:.4f}")
+    print(f"subtracted_0v6_ua = {1e6 * columns['subtracted'][0]:.4f}")
+    print(f"error_bow_pct = {measure.bow_share_pct(vin, error, columns['ib']):.4f}")
+
+
+BENCHES = {"bleed": bleed, "quantizer": quantizer, "tracking": tracking, "tuning": tuning, "phase": phase, "startup": startup}
 
 
 def main(arguments):

@@ -158,3 +158,18 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_wrdata(tmp_path / "absent.dat", ["time"])
+
+
+def test_bow_share_uses_the_signal_span():
+    x = np.array([0.6, 0.8, 1.0])
+    error = np.array([0.0, 0.03, 0.0])
+    signal = np.array([1.0, 2.0, 3.0])
+    # the error's residuals are -0.01, +0.02, -0.01 against a signal span of 2
+    assert measure.bow_share_pct(x, error, signal) == pytest.approx(1.0)
+    assert measure.bow_share_pct(x[::-1], error[::-1], signal[::-1]) == pytest.approx(1.0)
+    assert measure.bow_share_pct(x, error, 2 * signal) == pytest.approx(0.5)
+
+
+def test_bow_share_refuses_a_flat_signal():
+    with pytest.raises(MeasurementError):
+        measure.bow_share_pct([0.6, 0.8, 1.0], [0.0, 0.1, 0.0], [1.0, 1.0, 1.0])

@@ -124,3 +124,25 @@ def test_phase_names_steps_by_their_opening_edge(tmp_path, capsys, start):
     assert float(figures["step_tap3_fall"]) == pytest.approx(0.5, abs=0.01)
     assert float(figures["step_error_max"]) == pytest.approx(0.5, abs=0.01)
 
+
+
+def test_bleed_reports_the_error_bow(tmp_path, capsys):
+    vin = np.linspace(0.6, 1.0, 9)
+    ib = 1e-6 + 10e-6 * (vin - 0.6)
+    bleed = np.full(9, 1.5e-6)
+    subtracted = bleed - 0.02e-6 * ((vin - 0.8) / 0.2) ** 2
+    synthetic.write(tmp_path / "bleed.dat", {"v-sweep": vin, "v(vin_drive)": vin, "bleed": bleed,
+                                             "subtracted": subtracted, "ib": ib})
+    post.bleed(tmp_path, SUPPLY)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = 100 * measure.line_deviation(vin, bleed - subtracted)[0] / 4e-6
+    assert float(figures["error_bow_pct"]) == pytest.approx(expected, rel=1e-3)
+    assert 0.2 < float(figures["error_bow_pct"]) < 0.4
+
+
+def test_bleed_refuses_a_short_sweep(tmp_path):
+    vin = np.linspace(0.6, 0.9, 7)
+    synthetic.write(tmp_path / "bleed.dat", {"v-sweep": vin, "v(vin_drive)": vin, "bleed": vin,
+                                             "subtracted": vin, "ib": vin})
+    with pytest.raises(MeasurementError):
+        post.bleed(tmp_path, SUPPLY)

@@ -36,6 +36,7 @@ The worst corner of tt, ss_cold and ff_hot is shown, with the trim code 0 at eac
 | Analog supply current at 0.8 V | at most 40 uA (goal 25) | 26.9 uA | tt | met (goal missed) |
 | Tuning nonlinearity | at most 1.5% | 1.61% | ff_hot | missed, pending |
 | Phase-step error, 3 sigma of 30 samples | at most 0.3 step | 0.24 step | tt | met |
+| Bleed subtraction bow (project row) | at most 0.2% of the I_b span | 0.024% | ss_cold | met |
 | Start-up to full swing | at most 2 us | 0.021 us | ff_hot, 85 C | met |
 | SNDR, model | at least 34 dB | not built | | pending |
 | Model against transistors | within 3% | not built | | pending |
