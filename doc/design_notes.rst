@@ -210,8 +210,8 @@ mend named in the plan for supply pushing, is the next candidate, in the corner 
 Sign-off run times
 ~~~~~~~~~~~~~~~~~~
 
-``bash .ci/run`` in a fresh clone with an empty HOME took 8 min 7 s on 8 cores, of which
-``signoff run signoff/kabru.toml`` took 7 min 43 s and the build and tests 18 s. Minutes of
+``bash .ci/run`` in a fresh clone with an empty HOME took 8 min 25 s on 8 cores, of which
+``signoff run signoff/kabru.toml`` took 7 min 59 s and the build and tests 22 s. Minutes of
 one thread for each bench, from the times of its run folders:
 
 .. list-table::
@@ -222,25 +222,28 @@ one thread for each bench, from the times of its run folders:
      - CPU minutes
    * - quantizer
      - 3
-     - 9.8
+     - 11.1
    * - tracking
      - 1
-     - 2.7
+     - 2.8
    * - supply
      - 1
      - 0.8
    * - tuning
      - 3
-     - 5.8
+     - 6.8
    * - phase
      - 30
-     - 12.8
+     - 15.3
    * - startup
      - 6
-     - 3.9
+     - 3.7
+   * - bleed
+     - 3
+     - under 0.1
    * - faults (supply and tracking reruns)
      - 2
-     - 2.6 (wall)
+     - 2.4 (wall)
 
 Design failures
 ---------------
