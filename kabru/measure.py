@@ -8,6 +8,7 @@ import math
 
 import numpy as np
 
+SAMPLE_RATE = 50e6
 PHASES = 14
 TAPS = 7
 

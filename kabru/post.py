@@ -9,7 +9,6 @@ import numpy as np
 from kabru import measure
 from kabru.measure import MeasurementError
 
-SAMPLE_RATE = 50e6
 TAP_NAMES = [f"v(tap{index})" for index in range(measure.TAPS)]
 
 # input schedules, in step with the decks' pwl sources
@@ -88,7 +87,7 @@ def quantizer(folder, supply):
         if len(inside) < CLOCKS or inside[-1] + READ_DELAY > window[1]:
             raise MeasurementError(f"fewer than {CLOCKS} clocks in {window}")
         means.append(float(np.mean(measure.sample_code(time, bits, supply / 2, inside + READ_DELAY))))
-        ratios.append(measure.frequency(time, columns["v(tap0)"], supply / 2, *window) / SAMPLE_RATE)
+        ratios.append(measure.frequency(time, columns["v(tap0)"], supply / 2, *window) / measure.SAMPLE_RATE)
     for level, mean, ratio in zip(QUANTIZER_INPUTS, means, ratios):
         print(f"mean_code_{round(level * 1000)}mv = {mean:.4f}")
         print(f"ring_ratio_{round(level * 1000)}mv = {ratio:.4f}")

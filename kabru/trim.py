@@ -10,13 +10,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from kabru import measure
 from kabru.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-SAMPLE_RATE = 50e6
 CODES = range(4)
 INPUTS = [0.6 + 0.1 * step for step in range(5)]
 FIRST, PERIOD, SETTLE = 0.2e-6, 0.6e-6, 0.2e-6
@@ -71,7 +69,7 @@ def mean_codes(path, supply):
     for index in range(len(INPUTS)):
         start = FIRST + index * PERIOD + SETTLE
         frequency = measure.frequency(columns["time"], columns["v(tap0)"], supply / 2, start, start + PERIOD - SETTLE)
-        codes.append(measure.PHASES * frequency / SAMPLE_RATE)
+        codes.append(measure.PHASES * frequency / measure.SAMPLE_RATE)
     return codes
 
 
