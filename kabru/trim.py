@@ -10,7 +10,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-
 from kabru import measure
 from kabru.measure import MeasurementError
 
