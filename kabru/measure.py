@@ -94,10 +94,7 @@ def line_deviation(x, y):
 
 def nonlinearity_pct(x, y):
     """Largest deviation of y from its least-squares line, as a share of the line's span over x."""
-    deviation, span = line_deviation(x, y)
-    if not span > 1e-9 * np.max(np.abs(y)):
-        raise MeasurementError("the best-fit line is flat")
-    return 100.0 * deviation / span
+    return bow_share_pct(x, y, y)
 
 
 def bow_share_pct(x, error, signal):
