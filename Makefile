@@ -2,11 +2,13 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := kabru_gm kabru_bias kabru_ring kabru_restorer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist setup test check clean
+.PHONY: all netlist layout setup test check clean mismatch passives
 
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
+
+layout: layout-ring layout-bias
 
 # xschem exits 0 on some failures, so the netlist itself is checked
 build/netlist/%.spice: xschem/%.sch
@@ -24,6 +26,15 @@ test:
 check: setup all test
 
 include mk/decoder.mk
+include mk/layout_ring.mk
+include mk/layout_bias.mk
+
+# records made by hand, never in CI
+mismatch: all
+	signoff sim benches/dev/mismatch.toml tuning quantizer --corner tt -j 6 --out build/mismatch
+
+passives: all
+	signoff sim benches/dev/passives.toml bleed phase tuning supply --corner ff_rc_high,ss_rc_low -j 6 --out build/passives
 
 clean:
 	rm -rf build

@@ -6,11 +6,10 @@ KABRU-PHASE whole quantizer, mean code at five DC inputs
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
-* one step every 1.6 us, kept in step with kabru.post
+* 1.4 us of settling at 0.6 V, then one step every 1.6 us, kept in step with kabru.post
 vin vin_drive 0 pwl(
-+ 0.000u 0.600 1.800u 0.600 1.801u 0.700 3.400u 0.700
-+ 3.401u 0.800 5.000u 0.800 5.001u 0.900 6.600u 0.900
-+ 6.601u 1.000)
++ 0.000u 0.600 3.000u 0.600 3.001u 0.700 4.600u 0.700 4.601u 0.800
++ 6.200u 0.800 6.201u 0.900 7.800u 0.900 7.801u 1.000)
 vclk clk_drive 0 pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)
 ven en_drive 0 pulse(0 {vdd} 100n 0.5n 0.5n 1 2)
 vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
@@ -20,7 +19,7 @@ xbench vdda vccd vin_drive clk_drive en_drive trim0 trim1
 xlogic clk en tap0 tap1 tap2 tap3 tap4 tap5 tap6 code0 code1 code2 code3 kabru_decoder_logic
 
 .save v(vin_drive) v(clk) v(tap0) v(code0) v(code1) v(code2) v(code3)
-.tran 0.5n 8.2u
+.tran 0.5n 9.4u
 
 .control
 run

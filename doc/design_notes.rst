@@ -5,6 +5,192 @@ These notes keep the runs that shaped the first transistor cut and every design 
 met on the way, with its cause and fix. Every figure names the command that produced it
 and comes from the schematics, since no block is drawn yet.
 
+Ring rail
+---------
+
+Cause
+~~~~~
+
+A starved stage trips its neighbour only after its input has travelled about
+vdda - V_GS, so with the ring on vdda its period follows the supply. The ring
+ran 1.41 times faster at 1.62 V than at 1.98 V (tt, 0.8 V input), the quantizer
+aliased at ff, 85 C and 1.62 V, and the tuning curve bowed by 1.61% at ff_hot.
+Trim cannot absorb this, because supply and temperature move after a part is
+trimmed. The ring's swing is therefore held on its own rail, vring, which does
+not follow vdda.
+
+Plan
+~~~~
+
+The rail is the source of a native NMOS follower in kabru_bias, whose gate sits on a
+diode stack that carries a copy of the bias current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Design
+   * - Reference current
+     - One pfet_01v8_lvt unit copy (W = 4 um, L = 2 um) of the two-unit igm diode, so
+       (I_b + I_c)/2 flows into the stack. It comes from the transconductor and not from
+       a resistor on vdda, so it does not follow the supply.
+   * - Reference stack
+     - A pfet_01v8_lvt diode (W = 4 um, L = 2 um) over an nfet_01v8 diode (W = 1 um,
+       L = 2 um), through an enable switch to vssa. Its top node vgate sits at
+       V_SG,p + V_GS,n of the ring's own device kinds, about 1.40 to 1.45 V at tt. One
+       nfet_01v8 gate capacitor of 10 x 10 um (about 0.85 pF) holds vgate.
+   * - Follower
+     - sky130_fd_pr__nfet_03v3_nvt (native, W = 40 um, L = 0.9 um, the longest length
+       the kit's models cover), drain on vdda, gate on vgate, source on vring. Its V_GS
+       at the ring's 5 to 15 uA is 0.1 to 0.3 V and moves with the thresholds in the
+       same direction as the stack, so vring tracks the corner by about one threshold
+       rather than two. A standard-threshold follower would need its gate above vdda at
+       ss_cold.
+   * - Rail capacitor
+     - Three nfet_01v8 gate capacitors of 10 x 10 um (about 2.5 pF) from vring to vssa,
+       drawn in kabru_bias beside the follower.
+   * - Enable
+     - With en low the igm diode is already pulled to vdda, so the reference copy is
+       off. pfet_01v8 switches pull vgate and vring to vdda and the stack's foot switch
+       is open. The follower then has no V_GS and no V_DS, vbp sits at vssa and vbn at
+       vdda as before, every ring node is at a rail and no branch conducts. When en
+       rises the switches open, vgate falls to the stack voltage, and vring follows as
+       the ring draws its current.
+   * - Loop
+     - The follower has no feedback amplifier and no self-biased reference, so there is
+       no stability row. The startup bench also reports the time from en until the ring
+       frequency is within 1% of its final value, and every bench's measurement window
+       starts after it. The gate
+       capacitor keeps the follower's output from turning inductive against the rail
+       capacitor, since the stack's impedance is about 100 kOhm.
+   * - Headroom
+     - At 1.62 V the reference copy needs about 0.15 V, so vgate stops near 1.47 V and
+       vring near 1.25 V at ss_cold. The ring at ss_cold has its frequency maximum near
+       there, so its frequency moves little.
+   * - Ring
+     - kabru_ring loses vdda and gains the pin vring. Every PMOS becomes pfet_01v8_lvt on
+       vring: the starving and stage 0 load units (W = 4 um, L = 2 um), the switches,
+       the dummy gate on ring6 and the vbp gate capacitor. The NMOS switches become
+       nfet_01v8_lvt too, because an lvt PMOS switch beside a standard NMOS switch puts
+       a starved stage's trip point at 0.61 of the rail. With pfet_01v8_lvt at
+       W = 0.64 um, L = 0.5 um over nfet_01v8_lvt at W = 0.64 um, L = 0.375 um the trip
+       point sits at 0.50 of a 1.25 V rail at tt (0.48 at ss_cold, 0.52 at ff_hot, from a
+       DC sweep of one stage). Stage 0's input device is set again on the phase bench
+       for equal ring0 steps. Ports: vring vssa en vbp vbn ring0 to ring6.
+   * - vbp diode
+     - pfet_01v8_lvt (W = 4 um, L = 2 um) with its source and well on vring.
+   * - Restorer
+     - Ports vdda vring vssa in out. Two inverters on vring (the first pfet_01v8_lvt
+       W = 0.42 um, L = 0.5 um over nfet_01v8 W = 0.42 um, L = 0.5 um, with its
+       threshold near half the rail) drive a cross-coupled level shifter on vdda (nfet
+       pull-downs W = 0.84 um, L = 0.15 um, pfet_01v8 loads W = 0.42 um, L = 0.5 um).
+       The tap falls through the second inverter and one pull-down, and rises through
+       one pull-down and one load, so the two edges take about equal time. No branch
+       conducts statically at any supply.
+   * - Transconductor
+     - The ring runs about 1.3 times faster per microampere on the rail, so the
+       degeneration rises from 78 to about 140 kOhm (three res_high_po_0p35 units of
+       L = 45 to 47 um, set from ff_hot inward). The follower stays three W = 7 um,
+       L = 1 um devices, and the bleed stays ten units (about 1.7 uA).
+   * - Offset
+     - The subtracting sink carries five units more than the bleed, a fixed 0.85 uA that
+       lowers the curve at trim code 0. The offset is one fixed unit plus two and four
+       units on trim0 and trim1, so the centring rule picks an inner code at tt while
+       I_b stays positive at 0.6 V at code 0 at every corner. The offset reference stays
+       on vdda.
+   * - Corners
+     - ff, 85 C, 1.62 V with res and cap low, and ss, -40 C, 1.98 V with res and cap
+       high, become project corners of the sign-off configuration (corner_index 3 and 4),
+       each with its own trim code.
+   * - New rows
+     - supply_pushing: the 0.8 V ring frequency changes by at most 10% from 1.62 to
+       1.98 V at tt. phase_step_systematic: the step error without mismatch is within
+       0.15 step at 0.6, 0.8 and 1.0 V at tt.
+
+A shunt rail was tried first and is not kept: a copy of five I_b fed vring from vdda
+and the same pfet_01v8_lvt and nfet_01v8 diode pair took the rest. Its vring followed
+the sum of two thresholds (1.02 V at ff_hot, 1.49 V at ss, -40 C, 1.98 V, against
+1.28 V at tt at the lowest input), so the ring ran faster per microampere at ff and
+slower at ss. That left the mean code at 1.0 V above the ring rate limit at ff_hot
+with every degeneration that kept a 6-code span at the ss crossing. Its feed also cost
+6 I_b against the follower's (I_b + I_c)/2.
+
+Budgets
+~~~~~~~
+
+Analog current at 0.8 V and tt. The trial column is the plan on the schematic, from a
+copy of the supply bench with the current split by branch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Budget (uA)
+     - Trial (uA)
+   * - Follower, resistor and bleed; copy of I_R + I_c less the sinks; offset
+       reference and copies
+     - 8.0
+     - 7.4
+   * - Follower current into the ring, vbp branch and restorer rail inverters
+     - 10.0
+     - 9.5
+   * - Reference stack
+     - 2.0
+     - 1.9
+   * - Restorers, level shifters on vdda
+     - 4.5
+     - 4.4
+   * - Total
+     - 24.5
+     - 23.2
+
+Tuning nonlinearity, share of span at the worst corner: follower 0.8%, mirrors and
+bleed 0.2%, ring on the rail 0.3%, rail moving with I_b 0.1%, margin 0.1%.
+
+Phase-step error, in steps: systematic 0.12 (stage 0 against the starved stages, rise
+against fall, restorer edges, rail ripple from stage 0's load), random three sigma 0.15,
+margin 0.03.
+
+Trial figures
+~~~~~~~~~~~~~
+
+The plan was run on the schematic as a copy of the tuning bench, at trim code 0, with
+three degeneration units of L = 47 um, before the offset change and before the switch
+change (the trial ring had pfet_01v8_lvt switches of W = 1.875 um, L = 0.35 um over
+nfet_01v8 switches of W = 0.42 um, L = 0.375 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vring over 0.6 to 1.0 V (V)
+     - Ring at 0.6 and 1.0 V (MHz)
+     - Nonlinearity (%)
+   * - tt
+     - 1.20 to 1.26
+     - 15.7, 40.9
+     - 0.81
+   * - ss_cold
+     - 1.26 to 1.27
+     - 11.1, 36.8
+     - 0.66
+   * - ff_hot
+     - 1.13 to 1.20
+     - 18.7, 41.4
+     - 0.92
+   * - ff, 85 C, 1.62 V
+     - 1.08 to 1.15
+     - 18.5, 41.4
+     - 1.03
+   * - ss, -40 C, 1.98 V
+     - 1.31 to 1.36
+     - 12.1, 37.4
+     - 0.65
+
+At tt and 0.8 V the ring ran at 28.62 and 28.78 MHz at 1.62 and 1.98 V, a change of
+0.6% against 41% before. The analog current at tt and 0.8 V was 23.2 uA.
+
 Recorded runs
 -------------
 

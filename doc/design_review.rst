@@ -8,6 +8,9 @@ S1 to S3. Each row gives the failing case, its severity, the fix taken into the 
 the design, and the test or run that covers it. A cover marked *later* does not exist yet
 and stands in the pending list.
 
+Plan review
+-----------
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 8 27 22
@@ -120,3 +123,150 @@ and stands in the pending list.
      - The ring layout places the stages in folded order 0, 6, 1, 5, 2, 4, 3 and
        equalises the extracted capacitance of the seven ring nodes.
      - phase bench on the extracted ring *later*
+
+Review of the first landing
+---------------------------
+
+Cases L1 to L5 came from runs of the landed schematics at the corners and inputs named,
+and V1 to V8 from a reading of the ring rail section of the plan, with V4 run on a copy
+of the ring block bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ff, 85 C, 1.62 V with res and cap low the 1.0 V ring ran at 51.2 MHz, past the
+       sample rate, and the quantizer aliased. The ring's frequency fell by about 0.95
+       of itself per volt of vdda, which also bowed the tuning curve by 1.61% at ff_hot.
+     - serious
+     - The ring and its vbp diode run from vring, held by a native follower from a diode
+       stack on a copy of the bias current (design notes, ring rail).
+     - both crossings as corners of the sign-off configuration; supply_pushing row
+   * - L2
+     - The systematic step error was 0.21, 0.10 and 0.38 step at 0.6, 0.8 and 1.0 V.
+     - serious
+     - lvt switches sized for a half-rail trip point, stage 0 and the restorers set
+       again on the phase bench.
+     - phase_step_systematic row at 0.6, 0.8 and 1.0 V
+   * - L3
+     - The trim search picked code 0, the end of its range, at every corner.
+     - minor
+     - Offset units sized again for the rail (design notes).
+     - trim bench; the generated table of codes
+   * - L4
+     - The start-up row read the first full swing while the bias was still settling.
+     - minor
+     - The startup bench also reports the time until the ring is within 1% of its final
+       frequency.
+     - startup bench figure settle_time_us (design notes)
+   * - L5
+     - The bleed bench read device currents by instance name, which extraction renumbers.
+     - minor
+     - The bench reads I_b from a bench-side copy of vbn and I_R from the
+       transconductor's ground pin.
+     - bleed_subtraction row on the extracted bias
+   * - V1
+     - On the rail the ring runs faster per microampere, so the landed transconductor
+       would pass the sample rate at ff_hot.
+     - serious
+     - Degeneration and offset set again from ff_hot and the fast crossing inward.
+     - quantizer bench at every corner including both crossings
+   * - V2
+     - At ss_cold the ring's frequency maximum lay above the 1.62 V supply.
+     - serious
+     - lvt devices throughout the ring and an lvt vbp diode lower the maximum to about
+       1.25 V at ss_cold, where the follower's headroom leaves vring.
+     - quantizer and tuning benches at ss_cold and at ss, -40 C, 1.98 V
+   * - V3
+     - A restorer on vdda fed by a rail swing switches off-centre and draws crowbar
+       current.
+     - serious
+     - Two inverters on vring and a cross-coupled level shifter on vdda.
+     - phase bench; supply bench
+   * - V4
+     - A rail fixed at the mid-scale current's maximum compresses the ring's curve.
+     - serious
+     - The stack carries (I_b + I_c)/2, so vring rises with the bias current.
+     - tuning bench at every corner
+   * - V5
+     - The current budget had no line for the rail.
+     - minor
+     - Budget lines added (design notes).
+     - supply bench
+   * - V6
+     - The offset reference runs from vdda and moves by about 14%.
+     - minor
+     - Kept on vdda and budgeted.
+     - supply_pushing row
+   * - V7
+     - The ring's wells, vbp capacitor and ring6 dummy sat on vdda.
+     - minor
+     - kabru_ring has the pin vring and those parts sit on it.
+     - lvs of kabru_ring
+   * - V8
+     - Stage 0 draws from the rail for half a period, and the rail's capacitor must be
+       charged at enable.
+     - minor
+     - A drawn rail capacitor of about 2.5 pF in kabru_bias. vring is held at vdda while
+       en is low and falls to its level when en rises.
+     - startup bench at every corner and both temperature ends
+
+Review of the ring rail plans
+-----------------------------
+
+Two plans for the ring rail were each given to a reviewer who had only the
+specification, the plan and the landed netlists, and who built the plan and simulated
+it on the schematic in the common fixture. The first plan held vring with a shunt, the
+second with the native follower that was built. M1 and M2 are the first review's cases,
+N1 to N3 the second's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With pfet_01v8_lvt switches beside standard nfet switches a starved stage trips
+       at 0.61 of the rail, so at tt the starved stages pull down in 1.33 to 1.51 steps
+       and up in 0.58 to 0.69. The step error reached 0.31, 0.42 and 0.52 step at 0.6,
+       0.8 and 1.0 V.
+     - serious
+     - The nfet switches are lvt too, both sized for a half-rail trip point, and stage
+       0's input device is lvt.
+     - phase_step_error and phase_step_systematic rows; DC trip sweep (design notes)
+   * - M2
+     - At ss, -40 C, 1.98 V and 0.6 V the taps swung 0.32 us after enable, while the
+       ring frequency was still 6% low, settling with a time constant of about 0.4 us.
+     - minor
+     - The startup bench reports the time to within 1% of the final frequency, and the
+       benches measure after it.
+     - startup bench figure settle_time_us
+   * - N1
+     - With the plan's smaller switch gates the 1.0 V ring ran at 50.3 MHz at ff_hot and
+       54.1 MHz at ff, 85 C, 1.62 V at trim code 0, past the ring rate limit.
+     - serious
+     - Switch gates and degeneration set again from the fast corners inward.
+     - quantizer bench at ff_hot and at ff, 85 C, 1.62 V
+   * - N2
+     - The restorer's first inverter switched at 0.557 of a 1.244 V rail against the
+       stage's 0.502, so the delay from ring1 to its output was 1.27 ns rising and
+       0.82 ns falling, a step error of 0.18.
+     - serious
+     - The first inverter's nfet is lvt and its second inverter slower to rise, set on
+       the phase bench.
+     - phase_step_systematic row
+   * - N3
+     - The ring6 dummy gate at W = 0.87 um, L = 0.15 um has no pfet_01v8_lvt model bin.
+     - minor
+     - The dummy is drawn at a length the lvt bins cover.
+     - every ring run

@@ -82,6 +82,13 @@ def frequency(time, value, level, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def change_pct(first, second):
+    """Change between two frequencies as a share of the lower one; a stopped ring fails."""
+    if not (first > 0 and second > 0):
+        raise MeasurementError("a ring did not run")
+    return 100.0 * abs(first - second) / min(first, second)
+
+
 def line_deviation(x, y):
     """Largest deviation of y from its least-squares line, and the line's span over x."""
     x = np.asarray(x, dtype=float)
@@ -200,3 +207,23 @@ def swing_time(time, taps, enable_time, supply):
             return math.inf
         worst = max(worst, time[reached[0]] - enable_time)
     return worst
+
+
+def settle_time(time, value, level, enable_time, tail, tolerance=0.01):
+    """Time from enable until every later period is within tolerance of the final frequency.
+
+    The final frequency is the mean over the last tail seconds of the record. A ring
+    that does not run through the record gives infinity, which fails any limit.
+    """
+    if not 0 < tail < time[-1] - enable_time:
+        raise MeasurementError("the tail must be shorter than the record after enable")
+    edges = crossings(time, value, level, 1)
+    edges = edges[edges > enable_time]
+    final = frequency(time, value, level, time[-1] - tail, time[-1])
+    if len(edges) < 3 or final == 0.0:
+        return math.inf
+    periods = 1.0 / np.diff(edges)
+    outside = np.nonzero(np.abs(periods - final) > tolerance * final)[0]
+    if len(outside) == 0:
+        return edges[1] - enable_time
+    return edges[outside[-1] + 1] - enable_time

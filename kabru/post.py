@@ -13,9 +13,9 @@ TAP_NAMES = [f"v(tap{index})" for index in range(measure.TAPS)]
 
 # input schedules, in step with the decks' pwl sources
 TUNING_INPUTS = [0.6 + 0.05 * step for step in range(9)]
-TUNING_FIRST, TUNING_PERIOD, TUNING_SETTLE = 0.2e-6, 1.0e-6, 0.25e-6
+TUNING_FIRST, TUNING_PERIOD, TUNING_SETTLE = 1.4e-6, 1.0e-6, 0.25e-6
 QUANTIZER_INPUTS = [0.6 + 0.1 * step for step in range(5)]
-QUANTIZER_FIRST, QUANTIZER_PERIOD, QUANTIZER_SETTLE = 0.2e-6, 1.6e-6, 0.3e-6
+QUANTIZER_FIRST, QUANTIZER_PERIOD, QUANTIZER_SETTLE = 1.4e-6, 1.6e-6, 0.3e-6
 CLOCKS = 64
 CODE_NAMES = [f"v(code{bit})" for bit in range(4)]
 
@@ -25,6 +25,13 @@ LATENCY = 2
 READ_DELAY = 10e-9
 TRACKING_START = 0.6e-6
 TRACKING_CLOCKS = 256
+
+# the final ring frequency is read over the end of the start-up record
+STARTUP_TAIL = 1.0e-6
+
+# the pushing deck runs one core at each end of the supply range
+PUSHING_LOW, PUSHING_HIGH = 1.62, 1.98
+PUSHING_WINDOW = (1.6e-6, 2.6e-6)
 
 
 def windows(first, period, settle, count):
@@ -68,6 +75,8 @@ def startup(folder, supply):
         raise MeasurementError(f"enable rises {len(enable)} times, not once")
     taps = [columns[name] for name in TAP_NAMES]
     print(f"swing_time_us = {1e6 * measure.swing_time(columns['time'], taps, enable[0], supply):.4f}")
+    settled = measure.settle_time(columns["time"], columns["v(tap0)"], supply / 2, enable[0], STARTUP_TAIL)
+    print(f"settle_time_us = {1e6 * settled:.4f}")
 
 
 def clock_edges(columns, supply):
@@ -118,17 +127,29 @@ def tracking(folder, supply):
 
 
 def bleed(folder, supply):
-    columns = measure.read_wrdata(folder / "bleed.dat", ["v(vin_drive)", "bleed", "subtracted", "ib"])
+    columns = measure.read_wrdata(folder / "bleed.dat", ["v(vin_drive)", "ir", "ib"])
     vin = columns["v(vin_drive)"]
     if len(vin) != 9 or abs(vin[0] - 0.6) > 1e-6 or abs(vin[-1] - 1.0) > 1e-6:
         raise MeasurementError("the sweep is not nine inputs from 0.6 to 1.0 V")
-    error = columns["bleed"] - columns["subtracted"]
-    print(f"bleed_0v6_ua = {1e6 * columns['bleed'][0]:.4f}")
-    print(f"subtracted_0v6_ua = {1e6 * columns['subtracted'][0]:.4f}")
+    # I_b less I_R is the offset, flat when the bleed copy cancels the bleed at every input
+    error = columns["ib"] - columns["ir"]
+    print(f"ir_0v6_ua = {1e6 * columns['ir'][0]:.4f}")
+    print(f"ib_0v6_ua = {1e6 * columns['ib'][0]:.4f}")
     print(f"error_bow_pct = {measure.bow_share_pct(vin, error, columns['ib']):.4f}")
 
 
-BENCHES = {"bleed": bleed, "quantizer": quantizer, "tracking": tracking, "tuning": tuning, "phase": phase, "startup": startup}
+def pushing(folder, supply):
+    names = ["time", "v(tap0_low)", "v(tap0_high)"]
+    columns = measure.read_wrdata(folder / "pushing.dat", names)
+    time = columns["time"]
+    low = measure.frequency(time, columns["v(tap0_low)"], PUSHING_LOW / 2, *PUSHING_WINDOW)
+    high = measure.frequency(time, columns["v(tap0_high)"], PUSHING_HIGH / 2, *PUSHING_WINDOW)
+    print(f"freq_mhz_1v62 = {low / 1e6:.4f}")
+    print(f"freq_mhz_1v98 = {high / 1e6:.4f}")
+    print(f"pushing_pct = {measure.change_pct(low, high):.4f}")
+
+
+BENCHES = {"bleed": bleed, "pushing": pushing, "quantizer": quantizer, "tracking": tracking, "tuning": tuning, "phase": phase, "startup": startup}
 
 
 def main(arguments):

@@ -1,17 +1,17 @@
-* kabru_core: source-follower transconductor into a trimmed-offset bias generator,
-* seven-stage hybrid ring (one active-load common-source stage, six current-starved
-* stages) and seven tap restorers
+* kabru_core: source-follower transconductor into a trimmed-offset bias generator with a
+* native-follower ring rail, seven-stage hybrid ring (one active-load common-source stage,
+* six current-starved stages) on that rail, and seven rail-to-vdda tap restorers
 
 .subckt kabru_core vdda vssa vin en trim0 trim1 tap0 tap1 tap2 tap3 tap4 tap5 tap6
 xgm vdda vssa vin en ibleed igm kabru_gm
-xbias vdda vssa en trim0 trim1 igm ibleed vbp vbn vin kabru_bias
-xring vdda vssa en vbp vbn ring0 ring1 ring2 ring3 ring4 ring5 ring6 kabru_ring
+xbias vdda vssa en trim0 trim1 igm ibleed vbp vbn vin vring kabru_bias
+xring vring vssa en vbp vbn ring0 ring1 ring2 ring3 ring4 ring5 ring6 kabru_ring
 
-xrestore0 vdda vssa ring0 tap0 kabru_restorer
-xrestore1 vdda vssa ring1 tap1 kabru_restorer
-xrestore2 vdda vssa ring2 tap2 kabru_restorer
-xrestore3 vdda vssa ring3 tap3 kabru_restorer
-xrestore4 vdda vssa ring4 tap4 kabru_restorer
-xrestore5 vdda vssa ring5 tap5 kabru_restorer
-xrestore6 vdda vssa ring6 tap6 kabru_restorer
+xrestore0 vdda vring vssa ring0 tap0 kabru_restorer
+xrestore1 vdda vring vssa ring1 tap1 kabru_restorer
+xrestore2 vdda vring vssa ring2 tap2 kabru_restorer
+xrestore3 vdda vring vssa ring3 tap3 kabru_restorer
+xrestore4 vdda vring vssa ring4 tap4 kabru_restorer
+xrestore5 vdda vring vssa ring5 tap5 kabru_restorer
+xrestore6 vdda vring vssa ring6 tap6 kabru_restorer
 .ends

@@ -173,3 +173,41 @@ def test_bow_share_uses_the_signal_span():
 def test_bow_share_refuses_a_flat_signal():
     with pytest.raises(MeasurementError):
         measure.bow_share_pct([0.6, 0.8, 1.0], [0.0, 0.1, 0.0], [1.0, 1.0, 1.0])
+
+
+def frequency_step(first, second, switch, stop, resolution=0.25e-9):
+    """A square wave at one frequency until switch, then at another."""
+    edges = list(np.arange(20e-9, switch + 1e-12, 0.5 / first))
+    while edges[-1] < stop:
+        edges.append(edges[-1] + 0.5 / second)
+    time = np.arange(0.0, stop, resolution)
+    phase = np.searchsorted(edges, time, side="right")
+    return time, np.where(phase % 2 == 1, SUPPLY, 0.0), np.array(edges)
+
+
+@pytest.mark.parametrize("first,second", [(10e6, 20e6), (20e6, 10e6)])
+def test_settle_time_ends_at_the_last_period_off_frequency(first, second):
+    time, value, edges = frequency_step(first, second, 1.0e-6, 3.0e-6)
+    rising = edges[0::2]
+    # the last period holding a half period of the first frequency ends on the next rising edge
+    last_first_edge = np.arange(20e-9, 1.0e-6 + 1e-12, 0.5 / first)[-1]
+    last_off = rising[rising > last_first_edge][0]
+    settled = measure.settle_time(time, value, 0.9, 0.1e-6, 0.5e-6)
+    assert settled == pytest.approx(last_off - 0.1e-6, abs=1e-9)
+
+
+def test_settle_time_of_a_steady_ring_is_its_first_period():
+    time = np.arange(0.0, 2e-6, 0.5e-9)
+    value = np.where((time * 25e6) % 1 < 0.5, SUPPLY, 0.0)
+    assert measure.settle_time(time, value, 0.9, 0.1e-6, 0.5e-6) < 0.2e-6
+
+
+def test_settle_time_of_a_stopped_ring_is_infinite():
+    time = np.linspace(0, 2e-6, 2001)
+    assert measure.settle_time(time, np.zeros_like(time), 0.9, 0.1e-6, 0.5e-6) == math.inf
+
+
+def test_settle_time_needs_a_tail_inside_the_record():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(time, np.zeros_like(time), 0.9, 0.1e-6, 2.5e-6)

@@ -13,7 +13,7 @@ def staircase(time, levels, first, period):
 
 
 def tuning_file(folder, bow_at=None):
-    time = np.arange(0, 9.2e-6, 0.05e-9)
+    time = np.arange(0, post.TUNING_FIRST + len(post.TUNING_INPUTS) * post.TUNING_PERIOD, 0.05e-9)
     frequencies = [10e6 + 40e6 * (level - 0.6) for level in post.TUNING_INPUTS]
     if bow_at is not None:
         frequencies[bow_at] += 0.3e6
@@ -93,9 +93,11 @@ def test_startup_time_from_enable(tmp_path, capsys):
     columns.update({f"v(tap{index})": tap for index, tap in enumerate(taps)})
     synthetic.write(tmp_path / "startup.dat", columns)
     post.startup(tmp_path, SUPPLY)
-    figure = capsys.readouterr().out.split(" = ")[1]
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     # tap6 completes its first swing 6 steps after the first event
-    assert float(figure) == pytest.approx(0.5 + 0.03 + 0.0001, abs=0.002)
+    assert float(figures["swing_time_us"]) == pytest.approx(0.5 + 0.03 + 0.0001, abs=0.002)
+    # a steady ring is settled at the end of its first whole period, 14 steps after its first rise
+    assert float(figures["settle_time_us"]) == pytest.approx(0.5 + 0.07, abs=0.002)
 
 
 def test_missing_record_fails(tmp_path):
@@ -126,23 +128,46 @@ def test_phase_names_steps_by_their_opening_edge(tmp_path, capsys, start):
 
 
 
-def test_bleed_reports_the_error_bow(tmp_path, capsys):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bleed_reports_the_error_bow(tmp_path, capsys, sign):
     vin = np.linspace(0.6, 1.0, 9)
-    ib = 1e-6 + 10e-6 * (vin - 0.6)
-    bleed = np.full(9, 1.5e-6)
-    subtracted = bleed - 0.02e-6 * ((vin - 0.8) / 0.2) ** 2
-    synthetic.write(tmp_path / "bleed.dat", {"v-sweep": vin, "v(vin_drive)": vin, "bleed": bleed,
-                                             "subtracted": subtracted, "ib": ib})
+    ir = 0.8e-6 + 10e-6 * (vin - 0.6)
+    # a 0.02 uA bow in I_b less I_R on a 4 uA span of I_b: 0.5% peak, about 0.33% from the best line
+    ib = ir + 0.2e-6 + sign * 0.02e-6 * ((vin - 0.8) / 0.2) ** 2
+    synthetic.write(tmp_path / "bleed.dat", {"v-sweep": vin, "v(vin_drive)": vin, "ir": ir, "ib": ib})
     post.bleed(tmp_path, SUPPLY)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    expected = 100 * measure.line_deviation(vin, bleed - subtracted)[0] / 4e-6
+    expected = 100 * measure.line_deviation(vin, ib - ir)[0] / measure.line_deviation(vin, ib)[1]
     assert float(figures["error_bow_pct"]) == pytest.approx(expected, rel=1e-3)
     assert 0.2 < float(figures["error_bow_pct"]) < 0.4
+    assert float(figures["ib_0v6_ua"]) == pytest.approx(1.0 + sign * 0.02, rel=1e-3)
 
 
 def test_bleed_refuses_a_short_sweep(tmp_path):
     vin = np.linspace(0.6, 0.9, 7)
-    synthetic.write(tmp_path / "bleed.dat", {"v-sweep": vin, "v(vin_drive)": vin, "bleed": vin,
-                                             "subtracted": vin, "ib": vin})
+    synthetic.write(tmp_path / "bleed.dat", {"v-sweep": vin, "v(vin_drive)": vin, "ir": vin, "ib": vin})
     with pytest.raises(MeasurementError):
         post.bleed(tmp_path, SUPPLY)
+
+
+def pushing_file(folder, low, high):
+    time = np.arange(0, 2.6e-6, 0.05e-9)
+    columns = {"time": time}
+    for name, rate in (("v(tap0_low)", low), ("v(tap0_high)", high)):
+        columns[name] = np.where((time * rate) % 1 < 0.5, 1.62 if "low" in name else 1.98, 0.0)
+    synthetic.write(folder / "pushing.dat", columns)
+
+
+@pytest.mark.parametrize("low,high", [(30e6, 33e6), (33e6, 30e6)])
+def test_pushing_is_the_change_over_the_lower_frequency(tmp_path, capsys, low, high):
+    pushing_file(tmp_path, low, high)
+    post.pushing(tmp_path, SUPPLY)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["pushing_pct"]) == pytest.approx(10.0, rel=2e-3)
+    assert float(figures["freq_mhz_1v62"]) == pytest.approx(low / 1e6, rel=1e-3)
+
+
+def test_pushing_fails_on_a_stopped_ring(tmp_path):
+    pushing_file(tmp_path, 30e6, 0.0)
+    with pytest.raises(MeasurementError):
+        post.pushing(tmp_path, SUPPLY)

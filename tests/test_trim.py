@@ -24,13 +24,14 @@ def test_choose_prefers_codes_inside_the_bounds():
 def test_write_makes_the_table(tmp_path, monkeypatch):
     monkeypatch.setattr(trim, "ROOT", tmp_path)
     (tmp_path / "trim").mkdir()
-    for corner, code in (("tt", 2), ("ss_cold", 3), ("ff_hot", 0)):
+    for corner, code in (("tt", 2), ("ss_cold", 3), ("ff_hot", 0), ("ff_hot_1v62", 1), ("ss_cold_1v98", 2)):
         folder = tmp_path / "runs" / corner
         folder.mkdir(parents=True)
         (folder / "trim.json").write_text(json.dumps({"corner": corner, "trim": code, "codes": {}}))
     trim.write(tmp_path / "runs")
     table = (tmp_path / "trim/codes.spice").read_text()
-    assert ".param trim_code = {corner_index == 1 ? 3 : corner_index == 2 ? 0 : 2}" in table
+    assert (".param trim_code = {corner_index == 1 ? 3 : corner_index == 2 ? 0 : corner_index == 3 ? 1"
+            " : corner_index == 4 ? 2 : 2}") in table
 
 
 def test_write_needs_every_corner(tmp_path, monkeypatch):

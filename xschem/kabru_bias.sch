@@ -14,6 +14,7 @@ C {iopin.sym} -400 -560 0 0 {name=p7 lab=ibleed}
 C {opin.sym} -400 -520 0 0 {name=p8 lab=vbp}
 C {opin.sym} -400 -480 0 0 {name=p9 lab=vbn}
 C {ipin.sym} -400 -440 0 0 {name=p10 lab=vin}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=vring}
 T {enable} 0 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M1 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdda}
@@ -228,11 +229,6 @@ C {lab_pin.sym} 2220 110 0 1 {name=l151 lab=vssa}
 C {lab_pin.sym} 2220 80 0 1 {name=l152 lab=vssa}
 T {ten units matched to the bleed sink} 400 140 0 0 0.2 0.2 {}
 T {trimmed offset} 0 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M31 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l153 lab=igm}
-C {lab_pin.sym} -20 320 0 0 {name=l154 lab=vref}
-C {lab_pin.sym} 20 350 0 1 {name=l155 lab=vssa}
-C {lab_pin.sym} 20 320 0 1 {name=l156 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=M32 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 1 {name=l157 lab=offset0}
 C {lab_pin.sym} 180 320 0 0 {name=l158 lab=vref}
@@ -258,9 +254,10 @@ C {lab_pin.sym} 1020 290 0 1 {name=l173 lab=igm}
 C {lab_pin.sym} 980 320 0 0 {name=l174 lab=trim1}
 C {lab_pin.sym} 1020 350 0 1 {name=l175 lab=offset1}
 C {lab_pin.sym} 1020 320 0 1 {name=l176 lab=vssa}
-T {I_off = (1 + trim) I_u is drawn from igm, so it passes
-the igm mirror and is not subtracted. The drain switches
-pass 0.6 uA at most and need no size} 0 380 0 0 0.2 0.2 {}
+T {I_off = 2 trim I_u is drawn from igm, so it passes
+the igm mirror and is not subtracted. Two units a step,
+because the corners spread by 2.5 codes on the drawn ring.
+The drain switches pass 1 uA at most and need no size} 0 380 0 0 0.2 0.2 {}
 T {igm mirror} 0 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 560 0 0 {name=M37 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l177 lab=vdda}
@@ -320,12 +317,13 @@ C {lab_pin.sym} 220 1010 0 1 {name=l213 lab=vbp_drain}
 C {lab_pin.sym} 180 1040 0 0 {name=l214 lab=en}
 C {lab_pin.sym} 220 1070 0 1 {name=l215 lab=copy}
 C {lab_pin.sym} 220 1040 0 1 {name=l216 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1040 0 0 {name=M47 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 1 {name=l217 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1040 0 0 {name=M47 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1010 0 1 {name=l217 lab=vring}
 C {lab_pin.sym} 380 1040 0 0 {name=l218 lab=vbp}
 C {lab_pin.sym} 420 1070 0 1 {name=l219 lab=vbp_drain}
-C {lab_pin.sym} 420 1040 0 1 {name=l220 lab=vdda}
-T {ring units, copied 1:1. The enable switch sits in
+C {lab_pin.sym} 420 1040 0 1 {name=l220 lab=vring}
+T {ring units, copied 1:1, the diode lvt and on vring like
+the ring's starving units. The enable switch sits in
 the drain, where its drop leaves the copy unchanged} 0 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=M48 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1010 0 1 {name=l221 lab=vbp_drain}
@@ -336,7 +334,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 1040 0 0 {name=M49 W=0.42 L=0.5 nf=1 mult=1 m
 C {lab_pin.sym} 820 1010 0 1 {name=l225 lab=vbp_drain}
 C {lab_pin.sym} 780 1040 0 0 {name=l226 lab=en_n}
 C {lab_pin.sym} 820 1070 0 1 {name=l227 lab=vbp}
-C {lab_pin.sym} 820 1040 0 1 {name=l228 lab=vdda}
+C {lab_pin.sym} 820 1040 0 1 {name=l228 lab=vring}
 T {transmission gate, because vbp sits near
 0.3 V at ss_cold and 0.9 V at ff_hot} 600 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1040 0 0 {name=M50 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -344,5 +342,117 @@ C {lab_pin.sym} 1020 1010 0 1 {name=l229 lab=vbp}
 C {lab_pin.sym} 980 1040 0 0 {name=l230 lab=en_n}
 C {lab_pin.sym} 1020 1070 0 1 {name=l231 lab=vssa}
 C {lab_pin.sym} 1020 1040 0 1 {name=l232 lab=vssa}
+T {ring rail} 0 1200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=M51 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l233 lab=vdda}
+C {lab_pin.sym} -20 1300 0 0 {name=l234 lab=igm}
+C {lab_pin.sym} 20 1330 0 1 {name=l235 lab=vgate}
+C {lab_pin.sym} 20 1300 0 1 {name=l236 lab=vdda}
+T {one unit beside the two-unit igm diode: (I_b + I_c)/2
+into the stack, which does not follow vdda} 0 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1460 0 0 {name=M52 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l237 lab=vgate}
+C {lab_pin.sym} -20 1460 0 0 {name=l238 lab=stack}
+C {lab_pin.sym} 20 1490 0 1 {name=l239 lab=stack}
+C {lab_pin.sym} 20 1460 0 1 {name=l240 lab=vgate}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1580 0 0 {name=M53 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1550 0 1 {name=l241 lab=stack}
+C {lab_pin.sym} -20 1580 0 0 {name=l242 lab=stack}
+C {lab_pin.sym} 20 1610 0 1 {name=l243 lab=stack_foot}
+C {lab_pin.sym} 20 1580 0 1 {name=l244 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=M54 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 1 {name=l245 lab=stack_foot}
+C {lab_pin.sym} -20 1700 0 0 {name=l246 lab=en}
+C {lab_pin.sym} 20 1730 0 1 {name=l247 lab=vssa}
+C {lab_pin.sym} 20 1700 0 1 {name=l248 lab=vssa}
+T {stack of the ring's own device kinds, so vgate
+follows the thresholds that place the ring's
+frequency maximum. W=1 on the nfet sets vgate
+near 1.45 V at tt} 0 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=M55 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l249 lab=vdda}
+C {lab_pin.sym} 280 1300 0 0 {name=l250 lab=en}
+C {lab_pin.sym} 320 1330 0 1 {name=l251 lab=vgate}
+C {lab_pin.sym} 320 1300 0 1 {name=l252 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1460 0 0 {name=M56 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1430 0 1 {name=l253 lab=vssa}
+C {lab_pin.sym} 280 1460 0 0 {name=l254 lab=vgate}
+C {lab_pin.sym} 320 1490 0 1 {name=l255 lab=vssa}
+C {lab_pin.sym} 320 1460 0 1 {name=l256 lab=vssa}
+T {about 0.85 pF on vgate: the stack's 100 kOhm
+would make the follower's output inductive} 300 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 1300 0 0 {name=M57 W=40 L=0.9 nf=4 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l257 lab=vdda}
+C {lab_pin.sym} 580 1300 0 0 {name=l258 lab=vgate}
+C {lab_pin.sym} 620 1330 0 1 {name=l259 lab=vring}
+C {lab_pin.sym} 620 1300 0 1 {name=l260 lab=vssa}
+T {native follower: its gate need not rise above vdda at
+ss_cold. L=0.9 is the longest the models cover, and
+W=40 keeps V_GS near 0.2 V at the ring's 10 uA} 600 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1300 0 0 {name=M58 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 1 {name=l261 lab=vdda}
+C {lab_pin.sym} 880 1300 0 0 {name=l262 lab=en}
+C {lab_pin.sym} 920 1330 0 1 {name=l263 lab=vring}
+C {lab_pin.sym} 920 1300 0 1 {name=l264 lab=vdda}
+T {holds vring at vdda while en is low, so the
+follower has neither V_GS nor V_DS} 900 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1580 0 0 {name=M59 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1550 0 1 {name=l265 lab=vssa}
+C {lab_pin.sym} 580 1580 0 0 {name=l266 lab=vring}
+C {lab_pin.sym} 620 1610 0 1 {name=l267 lab=vssa}
+C {lab_pin.sym} 620 1580 0 1 {name=l268 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1580 0 0 {name=M60 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1550 0 1 {name=l269 lab=vssa}
+C {lab_pin.sym} 780 1580 0 0 {name=l270 lab=vring}
+C {lab_pin.sym} 820 1610 0 1 {name=l271 lab=vssa}
+C {lab_pin.sym} 820 1580 0 1 {name=l272 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1580 0 0 {name=M61 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1550 0 1 {name=l273 lab=vssa}
+C {lab_pin.sym} 980 1580 0 0 {name=l274 lab=vring}
+C {lab_pin.sym} 1020 1610 0 1 {name=l275 lab=vssa}
+C {lab_pin.sym} 1020 1580 0 1 {name=l276 lab=vssa}
+T {rail capacitor, about 2.5 pF: stage 0's load draws
+from vring for half a period only} 600 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M65 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 770 0 1 {name=l289 lab=sum}
+C {lab_pin.sym} 580 800 0 0 {name=l290 lab=vref}
+C {lab_pin.sym} 620 830 0 1 {name=l291 lab=vssa}
+C {lab_pin.sym} 620 800 0 1 {name=l292 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M66 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 770 0 1 {name=l293 lab=sum}
+C {lab_pin.sym} 780 800 0 0 {name=l294 lab=vref}
+C {lab_pin.sym} 820 830 0 1 {name=l295 lab=vssa}
+C {lab_pin.sym} 820 800 0 1 {name=l296 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M67 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 770 0 1 {name=l297 lab=sum}
+C {lab_pin.sym} 980 800 0 0 {name=l298 lab=vref}
+C {lab_pin.sym} 1020 830 0 1 {name=l299 lab=vssa}
+C {lab_pin.sym} 1020 800 0 1 {name=l300 lab=vssa}
+T {four units taken straight off the vbn diode: a fixed
+0.7 uA that lowers the curve, so that the trim range
+spans the corners and tt takes an inner code. The
+follower's own current at 0.6 V keeps I_b positive
+at code 0 at every corner} 600 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=M62 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 290 0 1 {name=l301 lab=offset0}
+C {lab_pin.sym} 1180 320 0 0 {name=l302 lab=vref}
+C {lab_pin.sym} 1220 350 0 1 {name=l303 lab=vssa}
+C {lab_pin.sym} 1220 320 0 1 {name=l304 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=M63 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 290 0 1 {name=l305 lab=offset1}
+C {lab_pin.sym} 1380 320 0 0 {name=l306 lab=vref}
+C {lab_pin.sym} 1420 350 0 1 {name=l307 lab=vssa}
+C {lab_pin.sym} 1420 320 0 1 {name=l308 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=M64 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 290 0 1 {name=l309 lab=offset1}
+C {lab_pin.sym} 1580 320 0 0 {name=l310 lab=vref}
+C {lab_pin.sym} 1620 350 0 1 {name=l311 lab=vssa}
+C {lab_pin.sym} 1620 320 0 1 {name=l312 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M68 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l313 lab=sum}
+C {lab_pin.sym} 1180 800 0 0 {name=l314 lab=vref}
+C {lab_pin.sym} 1220 830 0 1 {name=l315 lab=vssa}
+C {lab_pin.sym} 1220 800 0 1 {name=l316 lab=vssa}
 C {code.sym} -800 -800 0 0 {name=topology only_toplevel=false place=header value="* topology: res_high_po offset reference with unit copies for bleed, subtraction and trim,
-* lvt diode pfet mirror on igm, vin-gated replica above the subtracting sink, diode pair for vbn and vbp"}
+* lvt diode pfet mirror on igm, vin-gated replica above the subtracting sink, diode pair for vbn and vbp,
+* native follower from a diode stack on a copy of igm holding the ring rail vring"}

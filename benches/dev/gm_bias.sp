@@ -3,7 +3,6 @@ KABRU-PHASE kabru_gm and kabru_bias, DC tuning sweep and enable start-up
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
-vring vring 0 {vdd}
 
 * input and control
 vin vin_drive 0 dc 0.6
@@ -15,7 +14,7 @@ vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
 vtrim1 trim1 0 {vdd*floor(trim_code/2)}
 
 xgm vdda 0 vin en ibleed igm kabru_gm
-xbias vdda 0 en trim0 trim1 igm ibleed vbp vbn vin kabru_bias
+xbias vdda 0 en trim0 trim1 igm ibleed vbp vbn vin vring kabru_bias
 
 * ring load on vbn: eight nfet units, drains near mid-rail
 vload_n load_n 0 0.9
@@ -30,23 +29,23 @@ xload_n8 load_n vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=
 * estimated wire load
 cwire_n vbn 0 5f
 
-* ring load on vbp: seven pfet units on their own supply
-vload_p load_p 0 {vdd/2}
-xload_p1 load_p vbp vring vring sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_p2 load_p vbp vring vring sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_p3 load_p vbp vring vring sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_p4 load_p vbp vring vring sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_p5 load_p vbp vring vring sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_p6 load_p vbp vring vring sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_p7 load_p vbp vring vring sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ring load on vbp: seven pfet units on the bias rail
+vload_p load_p 0 0.6
+xload_p1 load_p vbp vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_p2 load_p vbp vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_p3 load_p vbp vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_p4 load_p vbp vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_p5 load_p vbp vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_p6 load_p vbp vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_p7 load_p vbp vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * estimated wire load
 cwire_p vbp 0 5f
 
 * unit copies that read I_b
 vread_n read_n 0 0.6
 xread_n read_n vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vread_p read_p 0 {vdd-0.6}
-xread_p read_p vbp vring vring sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vread_p read_p 0 0.6
+xread_p read_p vbp vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
@@ -71,7 +70,7 @@ foreach code 0 3
   alterparam trim_code=$code
   reset
   save v(vin) v(ibleed) v(en) v(vbn) v(vbp) i(vdda)
-  + @m.xread_n.msky130_fd_pr__nfet_01v8[id] @m.xread_p.msky130_fd_pr__pfet_01v8[id]
+  + @m.xread_n.msky130_fd_pr__nfet_01v8[id] @m.xread_p.msky130_fd_pr__pfet_01v8_lvt[id]
   + @m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xgm.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
   + @m.xgm.xm3.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xgm.xm4.msky130_fd_pr__nfet_01v8[id]
   + @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm10.msky130_fd_pr__nfet_01v8[id]
@@ -88,7 +87,7 @@ foreach code 0 3
   dc vin 0.6 1.0 0.05
   let x = v(vin)
   let ib_n = @m.xread_n.msky130_fd_pr__nfet_01v8[id]
-  let ib_p = abs(@m.xread_p.msky130_fd_pr__pfet_01v8[id])
+  let ib_p = abs(@m.xread_p.msky130_fd_pr__pfet_01v8_lvt[id])
   let i_r = @m.xgm.xm4.msky130_fd_pr__nfet_01v8[id]
   let gm = @m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xgm.xm2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xgm.xm3.msky130_fd_pr__nfet_01v8_lvt[gm]
   let i_bleed = @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm10.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm11.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm12.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm13.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm14.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm15.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm16.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm17.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm18.msky130_fd_pr__nfet_01v8[id]
