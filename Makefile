@@ -26,8 +26,7 @@ test:
 check: setup all test
 
 include mk/decoder.mk
-include mk/layout_ring.mk
-include mk/layout_bias.mk
+include mk/layout.mk
 
 # records made by hand, never in CI
 mismatch: all
