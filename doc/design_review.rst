@@ -1,15 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the
-specification and the plan. Their cases were worked by hand from the kit's model
-parameters; nothing was simulated at review. A second reading of the plan added cases
-S1 to S3. Each row gives the failing case, its severity, the fix taken into the plan or
-the design, and the test or run that covers it. A cover marked *later* does not exist yet
-and stands in the pending list.
+Each review was made by reviewers who had no part in the work under review and who got
+only the specification and the plan or the landed netlists. Each row gives the failing
+case, its severity, the fix taken into the plan or the design, and the test or run that
+covers it. A cover marked *later* does not exist yet and stands in the pending list.
 
 Plan review
 -----------
+
+The plan was reviewed before any circuit was designed. The cases were worked by hand from
+the kit's model parameters, and nothing was simulated. A second reading of the plan added
+cases S1 to S3.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +45,7 @@ Plan review
      - serious
      - Supply pushing is measured now. Both crossings are run in the corner work, a
        mend is tried, and a crossing that still fails stays a listed row.
-     - tuning bench at 1.62 and 1.98 V (design notes); crossings *later*
+     - both crossings as corners of the sign-off configuration; supply_pushing row
    * - R4
      - An unstarved pull-down in the active-load stage cannot match a starved stage
        (a step error of -0.8 to -1.1, or 1.7% ring nonlinearity).
@@ -122,7 +124,7 @@ Plan review
      - serious
      - The ring layout places the stages in folded order 0, 6, 1, 5, 2, 4, 3 and
        equalises the extracted capacitance of the seven ring nodes.
-     - phase bench on the extracted ring *later*
+     - ring_node_spread row of kabru_ring; phase_step_error row on the extracted ring
 
 Review of the first landing
 ---------------------------

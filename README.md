@@ -27,7 +27,7 @@ each corner.
 
 ## Results
 
-Figures from one `signoff run signoff/kabru.toml` in this checkout, on the extracted
+Figures from the sign-off run of `bash .ci/run` in a fresh clone, on the extracted
 layouts of kabru_ring and kabru_bias with the schematics of kabru_gm and kabru_restorer.
 The worst of the five corners is shown: tt, ss_cold, ff_hot, and the two crossings
 ff_hot_1v62 (ff, 85 C, 1.62 V) and ss_cold_1v98 (ss, -40 C, 1.98 V). The trim codes are
@@ -46,7 +46,7 @@ ff_hot_1v62 (ff, 85 C, 1.62 V) and ss_cold_1v98 (ss, -40 C, 1.98 V). The trim co
 | Supply pushing, 1.62 to 1.98 V (project row) | at most 10% | 5.1% | tt | met |
 | Systematic step error at 0.6, 0.8, 1.0 V (project row) | at most 0.15 step | 0.208 step at 0.6 V | tt | missed, pending |
 | Bleed subtraction bow (project row, kabru_bias) | at most 0.2% of the I_b span | 0.087% | ff_hot | met |
-| Extracted ring node spread (project row, kabru_ring) | at most 3% | 0.47% | | met |
+| Extracted ring node spread (project row, kabru_ring) | at most 3% | 1.56% | | met |
 | SNDR, model | at least 34 dB | not built | | pending |
 | Model against transistors | within 3% | not built | | pending |
 | Logic bench, reset test, routed decoder | | not built | | pending |
