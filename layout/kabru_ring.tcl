@@ -468,18 +468,17 @@ area m3 $left [expr {$row(vbn) - 0.17}] $right [expr {$row(vbn) + 0.17}]
 area m3 [expr {$en_x - 0.3}] [expr {$en_y - 0.17}] $right [expr {$en_y + 0.17}]
 
 # rails with their substrate and well taps
-area m1 $left $row(vssa_bottom) $right $row(vssa_top)
-set base [expr {($row(vssa_bottom) + $row(vssa_top)) / 2.0}]
-area psd [expr {$left + 0.3}] [expr {$base - 0.205}] [expr {$right - 0.3}] [expr {$base + 0.205}]
-area psc [expr {$left + 0.42}] [expr {$base - 0.085}] [expr {$right - 0.42}] [expr {$base + 0.085}]
-area li [expr {$left + 0.3}] [expr {$base - 0.17}] [expr {$right - 0.3}] [expr {$base + 0.17}]
-area mcon [expr {$left + 0.5}] [expr {$base - 0.085}] [expr {$right - 0.5}] [expr {$base + 0.085}]
-area m1 $left $row(vring_bottom) $right $row(vring_top)
+proc tap_rail {left right bottom top implant contact} {
+    area m1 $left $bottom $right $top
+    set base [expr {($bottom + $top) / 2.0}]
+    area $implant [expr {$left + 0.3}] [expr {$base - 0.205}] [expr {$right - 0.3}] [expr {$base + 0.205}]
+    area $contact [expr {$left + 0.42}] [expr {$base - 0.085}] [expr {$right - 0.42}] [expr {$base + 0.085}]
+    area li [expr {$left + 0.3}] [expr {$base - 0.17}] [expr {$right - 0.3}] [expr {$base + 0.17}]
+    area mcon [expr {$left + 0.5}] [expr {$base - 0.085}] [expr {$right - 0.5}] [expr {$base + 0.085}]
+}
+tap_rail $left $right $row(vssa_bottom) $row(vssa_top) psd psc
+tap_rail $left $right $row(vring_bottom) $row(vring_top) nsd nsc
 set base [expr {($row(vring_bottom) + $row(vring_top)) / 2.0}]
-area nsd [expr {$left + 0.3}] [expr {$base - 0.205}] [expr {$right - 0.3}] [expr {$base + 0.205}]
-area nsc [expr {$left + 0.42}] [expr {$base - 0.085}] [expr {$right - 0.42}] [expr {$base + 0.085}]
-area li [expr {$left + 0.3}] [expr {$base - 0.17}] [expr {$right - 0.3}] [expr {$base + 0.17}]
-area mcon [expr {$left + 0.5}] [expr {$base - 0.085}] [expr {$right - 0.5}] [expr {$base + 0.085}]
 
 # one well for every p device, tapped under the vring rail
 set well_left [expr {$pcap_x - [offset pcap side] - $well_edge}]
