@@ -27,7 +27,7 @@ each corner.
 
 ## Results
 
-Figures from the sign-off run of `bash .ci/run` in a fresh clone, on the extracted
+Figures from the sign-off run of `bash .ci/run` in a fresh clone of commit fd19b9b (2026-12-25; a rerun on 4046d53 gave the same figures), on the extracted
 layouts of kabru_ring and kabru_bias with the schematics of kabru_gm and kabru_restorer.
 The worst of the five corners is shown: tt, ss_cold, ff_hot, and the two crossings
 ff_hot_1v62 (ff, 85 C, 1.62 V) and ss_cold_1v98 (ss, -40 C, 1.98 V). The trim codes are
