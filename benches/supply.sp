@@ -18,7 +18,7 @@ xbench vdda vccd vin_drive clk_drive en_drive trim0 trim1
 
 .control
 run
-meas tran supply_avg avg i(vdda) from=1u to=3u
+meas tran supply_avg avg i(vdda) from=1.3u to=3u
 let current_ua = -1e6*supply_avg
 echo "current_ua = $&current_ua"
 .endc

@@ -1,6 +1,6 @@
 """kabru_decoder through the stock OpenROAD flow (sky130hd), and the figures of the routed block.
 
-    python3 -m kabru.flow    command bench: a whole run into build/flow, then its reports
+    python3 -m kabru.flow    command bench: a whole run into $SIGNOFF_DIR/flow (else build/flow), then its reports
 """
 
 import math
@@ -13,15 +13,15 @@ import sys
 import time
 from pathlib import Path
 
-from kabru import reset
+from kabru import logic, reset
 from kabru.measure import MeasurementError, read_text
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
-WORK = ROOT / "build" / "flow"
 DESIGN = "kabru_decoder"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
+GROUPS = ("sequential", "combinational", "clock")
 
 # OpenSTA's worst slack where no path is constrained
 UNCONSTRAINED = 1e20
@@ -29,7 +29,9 @@ UNCONSTRAINED = 1e20
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 CORNER_LINE = re.compile(r"corner (\w+)")
 SLACK_LINE = re.compile(rf"worst slack (max|min) ({NUMBER})")
+SAMPLER_LINE = re.compile(rf"sampler slack max ({NUMBER})")
 POWER_ROW = re.compile(rf"(\w+)((?:\s+{NUMBER}){{4}})\s+{NUMBER}%")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 POWER_TABLE = [
     re.compile(r"Group\s+Internal\s+Switching\s+Leakage\s+Total"),
     re.compile(r"Power\s+Power\s+Power\s+Power \(Watts\)"),
@@ -41,13 +43,17 @@ VIOLATION_LINE = re.compile(r"violation type: .+")
 VIOLATION_DETAIL = re.compile(r"(srcs|comment|congestion information):.*|bbox = .+")
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 
+ANNOTATION_COUNT = re.compile(r"(vcd|saif|input|unannotated)\s+(\d+)")
+ANNOTATION_LIST = "Unannotated pins:"
+FIGURE_LINE = re.compile(rf"(\w+) = ({NUMBER})")
+
 STAT_TOTAL = re.compile(rf"(\d+)\s+{NUMBER}\s+cells")
 STAT_CELL = re.compile(rf"(\d+)\s+{NUMBER}\s+(sky130_\w+)")
 REGISTER_CELL = re.compile(r"sky130_fd_sc_hd__(df|dl|sdf|edf)\w*")
 
 
 def parse_corners(text, corners=CORNERS):
-    """Worst setup and hold slack (ns) and total power (W) of each corner in the final corner report."""
+    """Worst setup and hold slack, the samplers' setup slack (ns), total power and its groups (W) of each corner."""
     found = {}
     current = None
     for number, raw in enumerate(text.splitlines(), 1):
@@ -66,20 +72,30 @@ def parse_corners(text, corners=CORNERS):
         if match := SLACK_LINE.fullmatch(line):
             key = "setup" if match.group(1) == "max" else "hold"
             store(section, key, float(match.group(2)), number)
+        elif match := SAMPLER_LINE.fullmatch(line):
+            store(section, "sampler_setup", float(match.group(1)), number)
         elif match := POWER_ROW.fullmatch(line):
+            value = float(match.group(2).split()[3])
             if match.group(1) == "Total":
-                store(section, "power", float(match.group(2).split()[3]), number)
+                store(section, "power", value, number)
+            elif match.group(1) in POWER_GROUPS:
+                store(section, match.group(1).lower(), value, number)
+            else:
+                raise MeasurementError(f"line {number}: unknown power group {match.group(1)}")
         elif not any(pattern.fullmatch(line) for pattern in POWER_TABLE):
             raise MeasurementError(f"line {number} is not part of the corner report: {raw!r}")
 
     if set(found) != set(corners):
         raise MeasurementError(f"corners {sorted(found)} in the report, expected {sorted(corners)}")
     for corner, section in found.items():
-        for key in ("setup", "hold", "power"):
+        for key in ("setup", "hold", "sampler_setup", "power", *(group.lower() for group in POWER_GROUPS)):
             if key not in section:
                 raise MeasurementError(f"corner {corner} has no {key} figure")
             if not math.isfinite(section[key]) or abs(section[key]) >= UNCONSTRAINED:
                 raise MeasurementError(f"corner {corner}: {key} is {section[key]}, so nothing was timed")
+        groups = section.pop("macro") + section.pop("pad") + sum(section[group] for group in GROUPS)
+        if abs(groups - section["power"]) > 1e-3 * section["power"] + 1e-12:
+            raise MeasurementError(f"corner {corner}: the power groups add up to {groups}, not the total {section['power']}")
     return found
 
 
@@ -132,8 +148,59 @@ def parse_synth_stat(text):
     return totals[0], registers
 
 
-def run_flow():
-    """A whole run of the stock flow into WORK. Returns its CPU and wall time in seconds."""
+def parse_annotation(text):
+    """Pins annotated from VCD and pins left unannotated, from report_activity_annotation -report_unannotated."""
+    counts = {}
+    listed = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line:
+            continue
+        if listed is not None:
+            listed += 1
+        elif line == ANNOTATION_LIST:
+            listed = 0
+        elif match := ANNOTATION_COUNT.fullmatch(line):
+            if match.group(1) in counts:
+                raise MeasurementError(f"line {number}: a second {match.group(1)} count")
+            counts[match.group(1)] = int(match.group(2))
+        else:
+            raise MeasurementError(f"line {number} is not part of the annotation report: {raw!r}")
+
+    if "unannotated" not in counts or listed is None:
+        raise MeasurementError("the annotation report has no unannotated count or list")
+    if listed != counts["unannotated"]:
+        raise MeasurementError(f"{counts['unannotated']} unannotated pins counted but {listed} listed")
+    stated = [origin for origin in ("saif", "input") if counts.get(origin)]
+    if stated:
+        raise MeasurementError(f"pins annotated from {', '.join(stated)}, not only from the VCD")
+    if not counts.get("vcd"):
+        raise MeasurementError("no pin was annotated from the VCD")
+    return counts["vcd"], counts["unannotated"]
+
+
+def parse_figures(text, names):
+    """Figures printed as name = value; a missing or repeated one raises."""
+    figures = {}
+    for line in text.splitlines():
+        if match := FIGURE_LINE.fullmatch(line.strip()):
+            if match.group(1) in figures:
+                raise MeasurementError(f"{match.group(1)} is printed twice")
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} in the output")
+    return figures
+
+
+def work_folder():
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / "flow"
+    return ROOT / "build" / "flow"
+
+
+def run_flow(work):
+    """A whole run of the stock flow into work. Returns its CPU and wall time in seconds."""
     for tool in ("make", "yosys", "openroad", "klayout"):
         if shutil.which(tool) is None:
             raise MeasurementError(f"{tool} not found")
@@ -146,14 +213,15 @@ def run_flow():
         raise MeasurementError(f"no flow Makefile in {flow_home}")
 
     # a run always starts clean, because the flow's make rules do not follow the hook scripts
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    log = WORK / "flow.log"
-    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "finish"]
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    log = work / "flow.log"
+    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+               f"KABRU_PYTHON={sys.executable}", "finish"]
 
     # KLayout, Yosys and the GUI library of OpenROAD keep state under HOME, so the
-    # run gets a home of its own inside WORK
-    home = WORK / "home"
+    # run gets a home of its own inside the work folder
+    home = work / "home"
     runtime = home / "runtime"
     runtime.mkdir(parents=True, mode=0o700)
     environment = dict(os.environ, TMPDIR="/tmp", HOME=str(home), XDG_RUNTIME_DIR=str(runtime))
@@ -172,8 +240,8 @@ def run_flow():
     return cpu, wall
 
 
-def stage_folder(kind):
-    return WORK / kind / PLATFORM / DESIGN / "base"
+def stage_folder(work, kind):
+    return work / kind / PLATFORM / DESIGN / "base"
 
 
 def main(arguments):
@@ -181,8 +249,9 @@ def main(arguments):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        cpu, wall = run_flow()
-        results, reports, logs = stage_folder("results"), stage_folder("reports"), stage_folder("logs")
+        work = work_folder()
+        cpu, wall = run_flow(work)
+        results, reports, logs = (stage_folder(work, kind) for kind in ("results", "reports", "logs"))
         for product in ("1_2_yosys.v", "6_final.v", "6_final.odb", "6_final.gds"):
             if not (results / product).is_file():
                 raise MeasurementError(f"the flow left no {product}")
@@ -194,8 +263,13 @@ def main(arguments):
         worst_figures = worst(figures)
         cells, registers = parse_synth_stat(read_text(reports / "synth_stat.txt"))
 
-        synthesised = reset.simulate_netlist(results / "1_2_yosys.v", WORK / "reset_synth")
-        routed = reset.simulate_netlist(results / "6_final.v", WORK / "reset_routed")
+        annotated, unannotated = parse_annotation(read_text(reports / "6_activity.rpt"))
+        if unannotated:
+            raise MeasurementError(f"{unannotated} pins have no activity from the VCD, see 6_activity.rpt")
+        activity = parse_figures(read_text(logs / "6_activity.log"), logic.ACTIVITY_FIGURES)
+
+        synthesised = reset.simulate_netlist(results / "1_2_yosys.v", work / "reset_synth")
+        routed = reset.simulate_netlist(results / "6_final.v", work / "reset_routed")
     except MeasurementError as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
@@ -207,7 +281,14 @@ def main(arguments):
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {figures[corner]['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures[corner]['hold']:.4f}")
+        print(f"sampler_setup_slack_{corner}_ns = {figures[corner]['sampler_setup']:.4f}")
         print(f"power_{corner}_uw = {1e6 * figures[corner]['power']:.2f}")
+        for group in GROUPS:
+            print(f"power_{corner}_{group}_uw = {1e6 * figures[corner][group]:.2f}")
+    print(f"activity_annotated_pins = {annotated}")
+    print(f"activity_clocks = {activity['recorded_clocks']:.0f}")
+    print(f"activity_checked_codes = {activity['checked_codes']:.0f}")
+    print(f"activity_failures = {activity['failures']:.0f}")
     print(f"synth_cells = {cells}")
     print(f"synth_registers = {registers}")
     print(f"gate_unknown_outputs = {synthesised.unknown}")

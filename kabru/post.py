@@ -19,11 +19,11 @@ QUANTIZER_FIRST, QUANTIZER_PERIOD, QUANTIZER_SETTLE = 1.4e-6, 1.6e-6, 0.3e-6
 CLOCKS = 64
 CODE_NAMES = [f"v(code{bit})" for bit in range(4)]
 
-# the decoder's two sampling ranks: the code shown after clock edge m is the
-# phase advance between edges m - 3 and m - 2
-LATENCY = 2
+# one register after the samplers: the code shown after clock edge m is the
+# phase advance between edges m - 2 and m - 1
+LATENCY = 1
 READ_DELAY = 10e-9
-TRACKING_START = 0.6e-6
+TRACKING_START = 1.3e-6
 TRACKING_CLOCKS = 256
 
 # the final ring frequency is read over the end of the start-up record

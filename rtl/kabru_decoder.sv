@@ -56,7 +56,6 @@ module kabru_decoder (
 
   // samplers, phase map and difference
   logic [6:0] sampled;
-  logic [6:0] resolved;
   logic [6:0] state;
   logic [3:0] phase;
   logic [3:0] previous;
@@ -64,26 +63,27 @@ module kabru_decoder (
   logic [3:0] advance;
   logic [1:0] fill;
 
-  assign state   = resolved ^ ODD_TAPS;
+  assign state   = sampled ^ ODD_TAPS;
   assign phase   = PHASE_TABLE[4*state +: 4];
   // a borrow adds 14, which is 2 less modulo 16
   assign step    = {1'b0, phase} - {1'b0, previous};
   assign advance = step[4] ? step[3:0] - 4'd2 : step[3:0];
 
-  // fill counts the ranks holding real samples, so code stays 0 until previous is valid
+  // The samplers and previous carry no reset, so they map to the plain kit
+  // flip-flop. Code is held at 0 by fill until both hold a sample taken after
+  // release, so their content before then never reaches the output.
+  always_ff @(posedge clk) begin
+    sampled  <= taps;
+    previous <= phase;
+  end
+
   always_ff @(posedge clk or negedge run)
     if (!run) begin
-      sampled  <= '0;
-      resolved <= '0;
-      previous <= '0;
-      code     <= '0;
-      fill     <= '0;
+      code <= '0;
+      fill <= '0;
     end else begin
-      sampled  <= taps;
-      resolved <= sampled;
-      previous <= phase;
-      code     <= (fill == 2'd3) ? advance : '0;
-      if (fill != 2'd3) fill <= fill + 2'd1;
+      code <= (fill == 2'd2) ? advance : '0;
+      if (fill != 2'd2) fill <= fill + 2'd1;
     end
 
 endmodule

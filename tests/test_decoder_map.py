@@ -11,8 +11,8 @@ SEQUENCES = ROOT / "tests" / "cases" / "decoder_sequences.txt"
 ODD_TAPS = 0b0101010
 PHASES = 14
 
-# code after the clock edge n reflects the samples taken at edges n - 3 and n - 2
-LATENCY = 2
+# code after the clock edge n reflects the samples taken at edges n - 2 and n - 1
+LATENCY = 1
 RESET_ROWS = 2
 START_ROWS = 8
 
@@ -33,25 +33,25 @@ def taps_for(y):
 
 
 def expected_codes(rows):
-    """Register-level reference: asynchronous clear, two-clock release, code 0 without a previous phase."""
+    """Register-level reference: free-running samplers, asynchronous clear, two-clock release, code 0 until fill is 2."""
     release = [False, False]
-    sampled = resolved = previous = None
+    sampled = previous = None
+    fill = 0
     code = 0
     codes = []
     for en, taps in rows:
+        current = None if sampled is None else reference_phase(sampled ^ ODD_TAPS)
         if not en:
             release = [False, False]
-            sampled = resolved = previous = None
+            fill = 0
             code = 0
-            codes.append(code)
-            continue
-        if release[1]:
-            current = None if resolved is None else reference_phase(resolved ^ ODD_TAPS)
-            code = 0 if previous is None else (current - previous) % PHASES
-            previous = current
-            resolved = sampled
-            sampled = taps
-        release = [True, release[0]]
+        else:
+            if release[1]:
+                code = (current - previous) % PHASES if fill == 2 else 0
+                fill = min(fill + 1, 2)
+            release = [True, release[0]]
+        previous = current
+        sampled = taps
         codes.append(code)
     return codes
 
@@ -176,7 +176,7 @@ def test_reset_and_restart(simulator, tmp_path):
     assert all(code == 0 for code in codes[:RESET_ROWS + 5])
     assert codes[stop - 1] == 3
     assert codes[stop:restart] == [0, 0, 0]
-    # two clocks to release, two ranks and one previous phase before the first advance
-    assert codes[restart:restart + 5] == [0] * 5
-    assert codes[restart + 5:] == [2, 2, 2]
+    # two clocks to release and two samples before the first advance
+    assert codes[restart:restart + 4] == [0] * 4
+    assert codes[restart + 4:] == [2, 2, 2, 2]
     assert codes == expected_codes(rows)

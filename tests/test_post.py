@@ -59,15 +59,15 @@ def quantized_record(time, events, clock, codes_from_phase):
 
 
 def test_tracking_finds_a_code_off_by_two(tmp_path, capsys):
-    time = np.arange(0, 6e-6, 0.05e-9)
-    events = synthetic.ring_event_times(lambda t: 2.3e-9 + 1.2e-9 * np.sin(2 * np.pi * 1e5 * t), 0.3e-6, 6e-6)
+    time = np.arange(0, 7e-6, 0.05e-9)
+    events = synthetic.ring_event_times(lambda t: 2.3e-9 + 1.2e-9 * np.sin(2 * np.pi * 1e5 * t), 0.3e-6, 7e-6)
     clock = 20e-9
     wrong = {}
 
     def codes(phase_at):
-        # shown after edge m: the advance from edge m - 3 to edge m - 2
+        # shown after edge m: the advance from edge m - 2 to edge m - 1
         advance = np.diff(phase_at, prepend=phase_at[0])
-        shown = np.concatenate(([0, 0], advance[:-2]))
+        shown = np.concatenate(([0], advance[:-1]))
         wrong["index"] = len(shown) // 2
         shown[wrong["index"]] += 2
         return shown
