@@ -10,9 +10,9 @@ vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
 vtrim1 trim1 0 {vdd*floor(trim_code/2)}
 
 * the transconductor's ground pin carries the resistor current alone
-xgm vdda gm_ground vin en ibleed igm kabru_gm
+xgm vdda gm_ground vclip en ibleed igm kabru_gm
 vgm gm_ground 0 0
-xbias vdda 0 en trim0 trim1 igm ibleed vbp vbn vin vring kabru_bias
+xbias vdda 0 en trim0 trim1 igm ibleed vbp vbn vin vring vclip kabru_bias
 
 * one ring unit on vbn reads I_b
 vread read 0 0.6

@@ -6,6 +6,9 @@ module kabru_model_tb;
   localparam real PI = 3.14159265358979;
   localparam int  WARMUP = 64;
 
+  // between updates a full-scale sine moves by 0.63 mV at most
+  localparam real INPUT_STEP = 5.0;
+
   real        vin;
   logic       clk = 1'b0;
   logic       en = 1'b0;
@@ -28,7 +31,7 @@ module kabru_model_tb;
   bit      recording = 1'b0;
 
   // input sine, started at the first recorded clock
-  always #1 if (recording)
+  always #(INPUT_STEP) if (recording)
     vin = offset + amplitude * $sin(2.0 * PI * cycles * ($realtime - record_start) / (clocks * CLOCK_PERIOD));
 
   initial begin

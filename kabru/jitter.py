@@ -77,8 +77,8 @@ vtrim1 trim1 0 {{{supply}*floor(trim_code/2)}}
 vin vin_drive 0 dc {vin} ac 1
 rsource vin_drive vin 2k
 
-xgm vdda 0 vin en ibleed igm kabru_gm
-xbias vdda 0 en trim0 trim1 igm ibleed vbp vbn vin vring kabru_bias
+xgm vdda 0 vclip en ibleed igm kabru_gm
+xbias vdda 0 en trim0 trim1 igm ibleed vbp vbn vin vring vclip kabru_bias
 xring vring 0 en vbp vbn ring0 ring1 ring2 ring3 ring4 ring5 ring6 kabru_ring
 
 * ring nodes held from the rail through sense sources

@@ -242,3 +242,47 @@ def settle_time(time, value, level, enable_time, tail, tolerance=0.01):
     if len(outside) == 0:
         return edges[1] - enable_time
     return edges[outside[-1] + 1] - enable_time
+
+
+def tap_frequency(time, taps, level, start, stop):
+    """Ring frequency from the crossings of all seven taps in [start, stop].
+
+    The phase advance is taken over whole periods where the window holds one, so
+    unequal steps do not bias it, and over the steps seen otherwise. A ring with
+    fewer than two crossings in the window gives 0.
+    """
+    events = [when for when, _, _ in tap_events(time, taps, level, start, stop)]
+    if len(events) < 2:
+        return 0.0
+    steps = len(events) - 1
+    if steps >= PHASES:
+        steps -= steps % PHASES
+    return steps / (PHASES * (events[steps] - events[0]))
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform over [start, stop], which the record must cover to a picosecond."""
+    if not (time[0] <= start < stop and stop <= time[-1] + 1e-12):
+        raise MeasurementError(f"the record does not cover {start} to {stop} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def recovery_clocks(codes, settled, tolerance=1.0):
+    """Clocks until the code is back within tolerance of its settled value for good.
+
+    codes are the codes shown after each clock edge that follows an input step, in
+    order. The count includes the first clock of the run of good codes that lasts
+    to the end of the record. A code still out at the end gives infinity.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if len(codes) == 0:
+        raise MeasurementError("no codes after the step")
+    outside = np.nonzero(np.abs(codes - settled) > tolerance)[0]
+    if len(outside) == 0:
+        return 1
+    if outside[-1] == len(codes) - 1:
+        return math.inf
+    return int(outside[-1]) + 2

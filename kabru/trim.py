@@ -19,7 +19,7 @@ INPUTS = [0.6 + 0.1 * step for step in range(5)]
 FIRST, PERIOD, SETTLE = 1.4e-6, 0.6e-6, 0.2e-6
 
 # centring rule: the five mean codes sit between these, centred
-CODE_LOW, CODE_HIGH = 1.0, 12.5
+CODE_LOW, CODE_HIGH = 1.0, 11.0
 
 CORNERS = {"tt": 0, "ss_cold": 1, "ff_hot": 2, "ff_hot_1v62": 3, "ss_cold_1v98": 4}
 

@@ -4,20 +4,24 @@ array set unit {
     vbn  {nfet_01v8 2 2}
     igm  {pfet_01v8_lvt 4 2}
     vbp  {pfet_01v8_lvt 4 2}
+    px   {pfet_01v8_lvt 16 2}
 }
 
 # vref array with dummies (X) at its ends
 # the order reads the same from both ends, so every group of units shares
-# the array's centroid
-set vref_order {X U B S B S V B S O1 B S O0 B S U O1 O1 U S B O0 S B O1 S B V S B S B U X}
+# the array's centroid, except the single igm and sum keepers, which take the
+# two middle places half a unit either side of it
+set vref_order {X P B S P B S V B S O1 P B S O0 P B S O1 P I U P O1 S B P O0 S B P O1 S B V S B P S B P X}
 array set vref_drain {
-    V vref  B ibleed  S sink  O0 offset0  O1 offset1  U sum
+    V vref  B ibleed  S sink  O0 offset0  O1 offset1  P px  I igm  U sum
 }
 
 # drains of the other arrays in placement order
 set igm_order {X sum igm vgate igm sum X}
 set vbn_order {X sum copy X}
 set vbp_order {X vbp_drain X}
+set px_order {X px igm vgate igm px X}
+set clamp_order {X clamp_feed tap vclip X}
 
 # single devices: generator, w, l, drain, gate, source, body
 array set single {
@@ -27,8 +31,8 @@ array set single {
     M4  {nfet_01v8 0.42 0.5 en_late en_n vssa vssa}
     M5  {pfet_01v8 1 1 ref_top en_n vdda vdda}
     M8  {nfet_01v8 0.42 0.5 vref en_n vssa vssa}
-    M19 {nfet_01v8_lvt 7 1 sum vin sink vssa}
-    M20 {nfet_01v8_lvt 7 1 sum vin sink vssa}
+    M19 {nfet_01v8_lvt 7 1 px vclip sink vssa}
+    M20 {nfet_01v8_lvt 7 1 px vclip sink vssa}
     M35 {nfet_01v8 0.42 0.5 igm trim0 offset0 vssa}
     M36 {nfet_01v8 0.42 0.5 igm trim1 offset1 vssa}
     M41 {pfet_01v8 0.42 0.5 igm en vdda vdda}
@@ -47,13 +51,25 @@ array set single {
     M59 {nfet_01v8 10 10 vssa vring vssa vssa}
     M60 {nfet_01v8 10 10 vssa vring vssa vssa}
     M61 {nfet_01v8 10 10 vssa vring vssa vssa}
+    M75 {pfet_01v8 0.42 0.5 px en vdda vdda}
+    M76 {pfet_01v8 5 2 sum clamp_feed vdda vdda}
+    M78 {nfet_01v8 1 0.15 div_foot en vssa vssa}
+    M80 {pfet_01v8 1 2 clamp_feed clamp_feed vdda vdda}
+    M81 {pfet_01v8 0.42 0.5 clamp_feed en vdda vdda}
+    M82 {pfet_01v8 1 2 vclamp clamp_feed vdda vdda}
+    M83 {nfet_03v3_nvt 4 0.9 vclamp vclamp cmid vssa}
+    M84 {nfet_03v3_nvt 4 0.9 cmid vclamp tap vssa}
+    M85 {nfet_03v3_nvt 4 0.9 vin vclamp pmid vssa}
+    M86 {nfet_03v3_nvt 4 0.9 pmid vclamp vclip vssa}
 }
 
 # native follower M57: w of one finger, l, fingers
 set follower {10 0.9 4}
 
-# offset reference R1 to R10: w, l of one segment, segments
-set resistor {0.35 380 10}
+# resistor chains: w, l of one segment, segments, nets on the nodes counted
+# from the top end, side of the pins
+set reference {0.35 380 10 {0 ref_top 10 vref} left}
+set divider {0.35 360 9 {0 vring 1 tap 9 div_foot} right}
 
 # start-up capacitor C1: side
 set kick 10
@@ -80,7 +96,8 @@ proc grid {value} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    box values [grid [expr {min($x0, $x1)}]] [grid [expr {min($y0, $y1)}]] \
+        [grid [expr {max($x0, $x1)}]] [grid [expr {max($y0, $y1)}]]
     paint $layer
 }
 
@@ -100,8 +117,8 @@ proc place {name device x0 y0 args} {
 }
 
 # pins are stub ends that the channel router carries on to their net's m2
-# track, down from the row in m1 (m3 for the MIM) and up from the resistor at
-# the far left, where the row has no pins
+# track, down from the row in m1 (m3 for the MIM) and up from the resistor
+# chains beside their outer ends, where the row has no pins
 proc pin {net x y {layer m1} {way down}} {
     lappend ::pins [list $net [grid $x] $y $layer $way]
 }
@@ -111,19 +128,30 @@ proc stub {net x y} {
     pin $net $x [expr {$y - 0.3}]
 }
 
-# distances from the well edge that the thin-oxide generators draw, to the
-# diffusion on the side without a gate contact and to the diffusion and the
-# gate contact on the side with one
+# distances from the well edge that the generators draw, to the diffusion on
+# the side without a gate contact (thin oxide), to the diffusion and the gate
+# contact on the side with one, and to the middle of the guard ring
 set plain_side 0.74
 
 proc contact_side {device} {
-    if {[string index $device 0] eq "p"} {return 1.10}
-    return 1.05
+    switch -glob $device {
+        nfet_03v3* {return 1.29}
+        p* {return 1.10}
+        default {return 1.05}
+    }
 }
 
 proc pad_side {device} {
-    if {[string index $device 0] eq "p"} {return 0.665}
-    return 0.66
+    switch -glob $device {
+        nfet_03v3* {return 0.9}
+        p* {return 0.665}
+        default {return 0.66}
+    }
+}
+
+proc ring_side {device} {
+    if {[string match nfet_03v3* $device]} {return 0.325}
+    return 0.265
 }
 
 # source or drain strip tied to the guard ring in local interconnect
@@ -178,7 +206,7 @@ proc single_device {name x} {
     set middle [expr {$bottom + $w / 2.0}]
     if {$source eq $body} {ring_tie -1 $x0 $x1 $xc $l $middle}
     if {$drain eq $body} {ring_tie 1 $x0 $x1 $xc $l $middle}
-    if {$tapped} {ring_pin $body -1 $x0 $y0 $x1 0.265}
+    if {$tapped} {ring_pin $body -1 $x0 $y0 $x1 [ring_side $device]}
     return $x1
 }
 
@@ -253,24 +281,48 @@ proc kick_capacitor {x} {
     return $x1
 }
 
-# offset reference, from ref_top on the top segment to vref on the bottom one
-# the segments run along the row, with end contacts 0.25 um wide from 0.86 to
-# 2.965 um inside the well's ends
-proc resistor_pins {x0} {
-    return [list ref_top [expr {$x0 - 0.6}] vref [expr {$x0 - 1.4}] vssa [expr {$x0 + 3.5}]]
+# resistor chain, made at y = 0 and moved below the channel once its depth is known
+proc chain_cell {name chain x0} {
+    lassign $chain w l segments
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w l $l nx $segments
+    select cell $name
+    lassign [box values] x0_cell y0_cell x1_cell y1_cell
+    if {$y1_cell - $y0_cell > $x1_cell - $x0_cell} {clockwise 90}
+    select cell $name
+    move to [grid $x0]um 0um
+    select cell $name
+    set bounds [box values]
+    select clear
+    return $bounds
 }
 
-proc reference_resistor {x0 top} {
-    lassign $::resistor w l segments
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 R1 w $w l $l nx $segments
-    select cell R1
-    lassign [box values] bx0 by0 bx1 by1
-    if {$by1 - $by0 > $bx1 - $bx0} {clockwise 90}
-    select cell R1
-    lassign [box values] bx0 by0 bx1 by1
-    move to [grid $x0]um [grid [expr {$top - ($by1 - $by0)}]]um
-    select cell R1
+# pins beside the chain's end on its pin side, the top node nearest, and the
+# guard ring's pin on top
+proc chain_pins {chain bounds} {
+    lassign $chain w l segments nodes side
+    lassign $bounds x0 y0 x1 y1
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    set edge [expr {$side eq "left" ? $x0 : $x1}]
+    set pins {}
+    set count 0
+    foreach {node net} $nodes {
+        lappend pins $net [expr {$edge + $sign * (0.6 + 0.8 * $count)}] $node
+        incr count
+    }
+    lappend pins vssa [expr {$edge - $sign * 3.5}] ring
+    return $pins
+}
+
+# segments run along the row, with end contacts 0.25 um wide from 0.86 to
+# 2.965 um inside the well's ends; even nodes sit on the pin side
+# a node on the far end comes back over its segment in m2
+proc chain {name chain bounds top} {
+    lassign $chain w l segments nodes side
+    lassign $bounds x0 y0 x1 y1
+    select cell $name
+    move to [grid $x0]um [grid [expr {$top - ($y1 - $y0)}]]um
+    select cell $name
     lassign [box values] x0 y0 x1 y1
     select clear
 
@@ -278,24 +330,46 @@ proc reference_resistor {x0 top} {
     set yc [expr {($y0 + $y1) / 2.0}]
     set left [list [expr {$x0 + 0.86}] [expr {$x0 + 2.965}]]
     set right [list [expr {$x1 - 2.965}] [expr {$x1 - 0.86}]]
-    for {set k 0} {$k < $segments - 1} {incr k} {
-        set upper [expr {$yc + (($segments - 1) / 2.0 - $k) * $pitch + 0.125}]
+    if {$side eq "left"} {
+        set near $left
+        set far $right
+        set contact [expr {$x0 + 1.9}]
+        set far_contact [expr {$x1 - 1.9}]
+    } else {
+        set near $right
+        set far $left
+        set contact [expr {$x1 - 1.9}]
+        set far_contact [expr {$x0 + 1.9}]
+    }
+    for {set node 1} {$node < $segments} {incr node} {
+        set upper [expr {$yc + (($segments - 1) / 2.0 - $node + 1) * $pitch + 0.125}]
         set lower [expr {$upper - $pitch - 0.25}]
-        lassign [expr {$k % 2 ? $left : $right}] end0 end1
+        lassign [expr {$node % 2 ? $far : $near}] end0 end1
         rect m1 $end0 $lower $end1 $upper
     }
 
-    set first [expr {$yc + ($segments - 1) / 2.0 * $pitch}]
-    set last [expr {$yc - ($segments - 1) / 2.0 * $pitch}]
-    lassign [resistor_pins $x0] - first_x - last_x - tap_x
-    foreach {net x y} [list ref_top $first_x $first vref $last_x $last] {
-        rect m1 [expr {$x - $::stub_half}] [expr {$y - 0.125}] [expr {$x0 + 1.9}] [expr {$y + 0.125}]
-        pin $net $x [expr {$y - 0.125}] m1 up
+    foreach {net x node} [chain_pins $chain $bounds] {
+        if {$node eq "ring"} {
+            set y [expr {$y1 - 0.265}]
+            square mcon $x $y 0.085
+            rect m1 [expr {$x - 0.14}] [expr {$y - 0.145}] [expr {$x + 0.14}] [expr {$y + 0.3}]
+            pin $net $x [expr {$y + 0.3}] m1 up
+            continue
+        }
+        set segment [expr {max($node - 1, 0)}]
+        set y [expr {$yc + (($segments - 1) / 2.0 - $segment) * $pitch}]
+        if {$node % 2 == 0} {
+            rect m1 [expr {$x - $::stub_half}] [expr {$y - 0.125}] $contact [expr {$y + 0.125}]
+            pin $net $x [expr {$y - 0.125}] m1 up
+        } else {
+            rect m1 [expr {$far_contact - 0.2}] [expr {$y - 0.16}] [expr {$far_contact + 0.2}] [expr {$y + 0.16}]
+            square via1 $far_contact $y 0.13
+            rect m2 [expr {$far_contact - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            square via1 $x $y 0.13
+            rect m1 [expr {$x - $::stub_half}] [expr {$y - 0.2}] [expr {$x + $::stub_half}] $y
+            pin $net $x [expr {$y - 0.2}] m1 up
+        }
     }
-    set y [expr {$y1 - 0.265}]
-    square mcon $tap_x $y 0.085
-    rect m1 [expr {$tap_x - 0.14}] [expr {$y - 0.145}] [expr {$tap_x + 0.14}] [expr {$y + 0.3}]
-    pin vssa $tap_x [expr {$y + 0.3}] m1 up
 }
 
 # row, left to right
@@ -311,10 +385,12 @@ foreach symbol $vref_order {
     lappend drains [expr {$symbol eq "X" ? "X" : $vref_drain($symbol)}]
 }
 set x [expr {[unit_array ref vref $drains vref vssa $x] + $gap}]
-
-foreach name {M35 M36 M19 M20} {
+set x [expr {[unit_array clamp vref $clamp_order vref vssa $x] + $gap}]
+foreach name {M81 M82 M80 M76 M83 M85 M84 M86 M19 M20 M35 M36} {
     set x [expr {[single_device $name $x] + $gap}]
 }
+set x [expr {[unit_array injection px $px_order px vdda $x] + $gap}]
+set x [expr {[single_device M75 $x] + $gap}]
 set x [expr {[unit_array diode vbn $vbn_order vbn vssa $x] + $gap}]
 foreach name {M43 M44} {
     set x [expr {[single_device $name $x] + $gap}]
@@ -328,12 +404,18 @@ foreach name {M49 M48 M50 M52 M53 M54 M55 M56} {
     set x [expr {[single_device $name $x] + $gap}]
 }
 set x [expr {[follower_device $x] + $gap}]
-foreach name {M58 M59 M60 M61} {
+foreach name {M58 M59 M60 M61 M78} {
     set x [expr {[single_device $name $x] + $gap}]
 }
 
+set reference_bounds [chain_cell R1 $reference $resistor_left]
+set divider_bounds [chain_cell R11 $divider [expr {[lindex $reference_bounds 2] + $gap}]]
+if {$x > [lindex $divider_bounds 2] - 4.0} {
+    error "the row ends at x = $x, over the divider's pins"
+}
+
 # tracks, packed left to right
-foreach {net x} [resistor_pins $resistor_left] {
+foreach {net x node} [concat [chain_pins $reference $reference_bounds] [chain_pins $divider $divider_bounds]] {
     lappend span($net) $x
 }
 foreach entry $pins {
@@ -355,7 +437,8 @@ foreach entry [lsort -real -index 1 $nets] {
 }
 set channel_bottom [expr {-1.0 - ([llength $ends] - 1) * $track_pitch}]
 
-reference_resistor $resistor_left [expr {$channel_bottom - 1.0}]
+chain R1 $reference $reference_bounds [expr {$channel_bottom - 1.0}]
+chain R11 $divider $divider_bounds [expr {$channel_bottom - 1.0}]
 
 # channel
 foreach net [lsort [array names track]] {

@@ -15,51 +15,69 @@ module kabru_model (
   localparam int STOPPED_PHASE = 7;
   localparam int HISTORY = 8;
 
+  // A slow or stopped ring reads the input again at this interval, so that it
+  // follows an input that moves during one of its steps and restarts when it returns.
+  localparam real READ_INTERVAL_S = 10.0e-9;
+
+  // measured points outside the input range, and the range ends
+  localparam int POINTS = 24;
+  localparam int FREQUENCY = 0;
+  localparam int SUPPLY = 1;
+  localparam int SHARE = 2;
+
   // block-run parameters
   int  trim_code;
   real vin_low, vin_high;
-  real current_low, current_high;
-  real bias_fit[4];
   real frequency_fit[4];
   real supply_fit[3];
-  real share_fit[PHASES][3];
+  real share_fit[PHASES + 1][3];
+  int  points = 0;
+  real point_input[POINTS];
+  real point_value[POINTS][SHARE + PHASES + 1];
   real diffusion;
   real aperture;
   int  seed;
   bit  loaded = 1'b0;
 
-  // fits are polynomials in x, which runs from -1 to 1 over each block run's range
-  function automatic real scaled(real value, real low, real high);
-    return (2.0 * value - low - high) / (high - low);
+  // inside the range the fits are polynomials in x, which runs from -1 to 1 over it
+  function automatic real scaled(real voltage);
+    return (2.0 * voltage - vin_low - vin_high) / (vin_high - vin_low);
   endfunction
 
-  // input to bias current
-  function automatic real bias_current(real voltage);
-    real x = scaled(voltage, vin_low, vin_high);
-    return bias_fit[0] + x * (bias_fit[1] + x * (bias_fit[2] + x * bias_fit[3]));
+  function automatic bit in_range(real voltage);
+    return voltage >= vin_low && voltage <= vin_high;
   endfunction
 
-  // bias current to ring frequency
-  function automatic real ring_frequency(real current);
-    real x = scaled(current, current_low, current_high);
+  // outside it, straight lines between the measured points, held beyond the last ones
+  function automatic real between(int column, real voltage);
+    if (voltage <= point_input[0]) return point_value[0][column];
+    for (int k = 1; k < points; k++)
+      if (voltage <= point_input[k])
+        return point_value[k - 1][column] + (point_value[k][column] - point_value[k - 1][column]) *
+               (voltage - point_input[k - 1]) / (point_input[k] - point_input[k - 1]);
+    return point_value[points - 1][column];
+  endfunction
+
+  // input to ring frequency
+  function automatic real ring_frequency(real voltage);
+    real x = scaled(voltage);
+    if (!in_range(voltage)) return between(FREQUENCY, voltage);
     return frequency_fit[0] + x * (frequency_fit[1] + x * (frequency_fit[2] + x * frequency_fit[3]));
   endfunction
 
-  // share of a period spent in a phase, from the crossing that enters it
-  function automatic real step_share(int phase, real current);
-    real x = scaled(current, current_low, current_high);
-    real total = 0.0;
-    real share[PHASES];
-    for (int p = 0; p < PHASES; p++) begin
-      share[p] = share_fit[p][0] + x * (share_fit[p][1] + x * share_fit[p][2]);
-      total += share[p];
-    end
-    return share[phase] / total;
+  // share of a period spent in a phase, from the crossing that enters it, over the
+  // sum of the shares, which the last fit and column hold
+  function automatic real step_share(int phase, real voltage);
+    real x = scaled(voltage);
+    if (!in_range(voltage)) return between(SHARE + phase, voltage) / between(SHARE + PHASES, voltage);
+    return (share_fit[phase][0] + x * (share_fit[phase][1] + x * share_fit[phase][2])) /
+           (share_fit[PHASES][0] + x * (share_fit[PHASES][1] + x * share_fit[PHASES][2]));
   endfunction
 
-  // bias current to analog supply current
-  function automatic real supply(real current);
-    real x = scaled(current, current_low, current_high);
+  // input to analog supply current
+  function automatic real supply(real voltage);
+    real x = scaled(voltage);
+    if (!in_range(voltage)) return between(SUPPLY, voltage);
     return supply_fit[0] + x * (supply_fit[1] + x * supply_fit[2]);
   endfunction
 
@@ -85,6 +103,7 @@ module kabru_model (
     int phase;
     int status;
     real coefficient[3];
+    real number;
 
     if (!$value$plusargs("model=%s", path)) $fatal(1, "kabru_model: no +model=FILE");
     file = $fopen(path, "r");
@@ -97,10 +116,6 @@ module kabru_model (
         status = $fscanf(file, "%d", trim_code);
       else if (key == "vin_range")
         status = $fscanf(file, "%f %f", vin_low, vin_high);
-      else if (key == "current_range")
-        status = $fscanf(file, "%f %f", current_low, current_high);
-      else if (key == "bias_fit")
-        status = $fscanf(file, "%f %f %f %f", bias_fit[0], bias_fit[1], bias_fit[2], bias_fit[3]);
       else if (key == "frequency_fit")
         status = $fscanf(file, "%f %f %f %f", frequency_fit[0], frequency_fit[1], frequency_fit[2], frequency_fit[3]);
       else if (key == "supply_fit")
@@ -110,6 +125,18 @@ module kabru_model (
         if (status != 1 || phase < 0 || phase >= PHASES) $fatal(1, "kabru_model: bad share_fit phase in %s", path);
         status = $fscanf(file, "%f %f %f", coefficient[0], coefficient[1], coefficient[2]);
         for (int i = 0; i < 3; i++) share_fit[phase][i] = coefficient[i];
+      end
+      else if (key == "point") begin
+        if (points == POINTS) $fatal(1, "kabru_model: more than %0d points in %s", POINTS, path);
+        status = $fscanf(file, "%f", number);
+        point_input[points] = number;
+        for (int column = 0; column < SHARE + PHASES && status == 1; column++) begin
+          status = $fscanf(file, "%f", number);
+          point_value[points][column] = number;
+        end
+        if (points > 0 && !(point_input[points] > point_input[points - 1]))
+          $fatal(1, "kabru_model: point inputs in %s do not rise", path);
+        points++;
       end
       else if (key == "diffusion")
         status = $fscanf(file, "%f", diffusion);
@@ -127,8 +154,16 @@ module kabru_model (
     void'($value$plusargs("aperture=%f", aperture));
     void'($value$plusargs("seed=%d", seed));
 
-    if (!(vin_high > vin_low) || !(current_high > current_low) || diffusion < 0.0 || aperture < 0.0)
-      $fatal(1, "kabru_model: ranges or noise in %s are not valid", path);
+    if (!(vin_high > vin_low) || points < 2 || diffusion < 0.0 || aperture < 0.0)
+      $fatal(1, "kabru_model: range, points or noise in %s are not valid", path);
+    for (int i = 0; i < 3; i++) begin
+      share_fit[PHASES][i] = 0.0;
+      for (int p = 0; p < PHASES; p++) share_fit[PHASES][i] += share_fit[p][i];
+    end
+    for (int k = 0; k < points; k++) begin
+      point_value[k][SHARE + PHASES] = 0.0;
+      for (int p = 0; p < PHASES; p++) point_value[k][SHARE + PHASES] += point_value[k][SHARE + p];
+    end
     loaded = 1'b1;
   end
 
@@ -149,12 +184,11 @@ module kabru_model (
   endtask
 
   always begin : ring
-    real current;
     real frequency;
-    real length;
-    real offset;
+    real remaining;
     int  entering;
     int  moving;
+    real offset;
     logic [6:0] change;
     logic [6:0] state;
 
@@ -163,19 +197,21 @@ module kabru_model (
       $fatal(1, "kabru_model: trim %b, but the parameters are for trim code %0d", trim, trim_code);
 
     while (en === 1'b1) begin
-      current = bias_current(vin);
-      frequency = ring_frequency(current);
-      if (!(frequency > 0.0)) begin
-        @(negedge en);
-        break;
-      end
-
-      // one step, with white frequency noise
+      // one step of phase, with white frequency noise: at a steady frequency f the
+      // step lasts share / f plus a normal term of variance D share / f
       entering = (phase + 1) % PHASES;
-      length = step_share(phase, current) / frequency;
-      length += $sqrt(diffusion * length) * normal();
-      if (length < 0.0) length = 0.0;
-      #(length * 1.0e9);
+      frequency = ring_frequency(vin);
+      remaining = step_share(phase, vin);
+      if (frequency > 0.0) remaining += $sqrt(diffusion * remaining * frequency) * normal();
+      if (remaining < 0.0) remaining = 0.0;
+
+      // the phase grows at the frequency of the moment
+      while (!(frequency > 0.0 && remaining <= frequency * READ_INTERVAL_S)) begin
+        #(READ_INTERVAL_S * 1.0e9);
+        if (frequency > 0.0) remaining -= frequency * READ_INTERVAL_S;
+        frequency = ring_frequency(vin);
+      end
+      #(remaining / frequency * 1.0e9);
       if (en !== 1'b1) break;
 
       phase = entering;
@@ -200,7 +236,7 @@ module kabru_model (
   end
 
   always @(vin or en or loaded)
-    supply_current = (loaded && en === 1'b1) ? supply(bias_current(vin)) : 0.0;
+    supply_current = (loaded && en === 1'b1) ? supply(vin) : 0.0;
 
   // nominal output edges up to a time, and those within an aperture of it
   function automatic longint edges_before(realtime when);

@@ -8,14 +8,14 @@ from kabru.measure import MeasurementError
 
 def test_choose_centres_the_codes():
     codes = {0: [3.0, 5, 7, 9, 11.0], 1: [3.5, 5.5, 7.5, 9.5, 11.5], 2: [4.0, 6, 8, 10, 12.0], 3: [4.5, 6.5, 8.5, 10.5, 12.6]}
-    # midpoints 7.0, 7.5, 8.0 and 8.55 against a centre of 6.75
+    # midpoints 7.0, 7.5, 8.0 and 8.55 against a centre of 6.0
     assert trim.choose(codes) == 0
     reversed_codes = {3 - key: value for key, value in codes.items()}
     assert trim.choose(reversed_codes) == 3
 
 
 def test_choose_prefers_codes_inside_the_bounds():
-    codes = {0: [0.8, 3, 6, 9, 12.0], 1: [1.2, 3.5, 6.5, 9.5, 12.4]}
+    codes = {0: [0.8, 3, 6, 9, 11.2], 1: [1.2, 3.5, 6.5, 9.5, 10.9]}
     # code 0 is nearer the centre but leaves the bounds at 0.6 V
     assert trim.choose(codes) == 1
     assert trim.choose({1: codes[0], 0: codes[1]}) == 0

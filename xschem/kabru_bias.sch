@@ -15,6 +15,7 @@ C {opin.sym} -400 -520 0 0 {name=p8 lab=vbp}
 C {opin.sym} -400 -480 0 0 {name=p9 lab=vbn}
 C {ipin.sym} -400 -440 0 0 {name=p10 lab=vin}
 C {iopin.sym} -400 -400 0 0 {name=p11 lab=vring}
+C {opin.sym} -400 -360 0 0 {name=p12 lab=vclip}
 T {enable} 0 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M1 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdda}
@@ -165,18 +166,19 @@ C {lab_pin.sym} 1820 -160 0 1 {name=l104 lab=vssa}
 T {ten units, 1.5 uA drawn from the follower source} 0 -100 0 0 0.2 0.2 {}
 T {subtraction} 0 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 80 0 0 {name=M19 W=7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 50 0 1 {name=l105 lab=sum}
-C {lab_pin.sym} -20 80 0 0 {name=l106 lab=vin}
+C {lab_pin.sym} 20 50 0 1 {name=l105 lab=px}
+C {lab_pin.sym} -20 80 0 0 {name=l106 lab=vclip}
 C {lab_pin.sym} 20 110 0 1 {name=l107 lab=sink}
 C {lab_pin.sym} 20 80 0 1 {name=l108 lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 80 0 0 {name=M20 W=7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 50 0 1 {name=l109 lab=sum}
-C {lab_pin.sym} 180 80 0 0 {name=l110 lab=vin}
+C {lab_pin.sym} 220 50 0 1 {name=l109 lab=px}
+C {lab_pin.sym} 180 80 0 0 {name=l110 lab=vclip}
 C {lab_pin.sym} 220 110 0 1 {name=l111 lab=sink}
 C {lab_pin.sym} 220 80 0 1 {name=l112 lab=vssa}
-T {replica: two units of the follower, gated by vin, so
-the subtracting sink sits at the bleed sink's V_DS
-and loses the same share of its current at low input} 0 140 0 0 0.2 0.2 {}
+T {replica: two units of the follower, gated by vclip, so
+its sink sits at the bleed sink's V_DS and loses the same
+share of its current at low input. It drains the injection
+diode, so the bleed is taken off at igm} 0 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=M21 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 50 0 1 {name=l113 lab=sink}
 C {lab_pin.sym} 380 80 0 0 {name=l114 lab=vref}
@@ -254,8 +256,8 @@ C {lab_pin.sym} 1020 290 0 1 {name=l173 lab=igm}
 C {lab_pin.sym} 980 320 0 0 {name=l174 lab=trim1}
 C {lab_pin.sym} 1020 350 0 1 {name=l175 lab=offset1}
 C {lab_pin.sym} 1020 320 0 1 {name=l176 lab=vssa}
-T {I_off = 2 trim I_u is drawn from igm, so it passes
-the igm mirror and is not subtracted. Two units a step,
+T {the trim units are drawn from igm, so they move the
+threshold that the igm diode rectifies at. Two units a step,
 because the corners spread by 2.5 codes on the drawn ring.
 The drain switches pass 1 uA at most and need no size} 0 380 0 0 0.2 0.2 {}
 T {igm mirror} 0 460 0 0 0.3 0.3 {}
@@ -348,8 +350,8 @@ C {lab_pin.sym} 20 1270 0 1 {name=l233 lab=vdda}
 C {lab_pin.sym} -20 1300 0 0 {name=l234 lab=igm}
 C {lab_pin.sym} 20 1330 0 1 {name=l235 lab=vgate}
 C {lab_pin.sym} 20 1300 0 1 {name=l236 lab=vdda}
-T {one unit beside the two-unit igm diode: (I_b + I_c)/2
-into the stack, which does not follow vdda} 0 1360 0 0 0.2 0.2 {}
+T {one unit beside the two-unit igm diode: (I_R + I_trim - I_th)/2,
+with M77 adding (I_c + I_th)/2, into the stack, which does not follow vdda} 0 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1460 0 0 {name=M52 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l237 lab=vgate}
 C {lab_pin.sym} -20 1460 0 0 {name=l238 lab=stack}
@@ -414,25 +416,22 @@ C {lab_pin.sym} 1020 1580 0 1 {name=l276 lab=vssa}
 T {rail capacitor, about 2.5 pF: stage 0's load draws
 from vring for half a period only} 600 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M65 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 770 0 1 {name=l289 lab=sum}
+C {lab_pin.sym} 620 770 0 1 {name=l289 lab=px}
 C {lab_pin.sym} 580 800 0 0 {name=l290 lab=vref}
 C {lab_pin.sym} 620 830 0 1 {name=l291 lab=vssa}
 C {lab_pin.sym} 620 800 0 1 {name=l292 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M66 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 770 0 1 {name=l293 lab=sum}
+C {lab_pin.sym} 820 770 0 1 {name=l293 lab=px}
 C {lab_pin.sym} 780 800 0 0 {name=l294 lab=vref}
 C {lab_pin.sym} 820 830 0 1 {name=l295 lab=vssa}
 C {lab_pin.sym} 820 800 0 1 {name=l296 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M67 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 770 0 1 {name=l297 lab=sum}
+C {lab_pin.sym} 1020 770 0 1 {name=l297 lab=px}
 C {lab_pin.sym} 980 800 0 0 {name=l298 lab=vref}
 C {lab_pin.sym} 1020 830 0 1 {name=l299 lab=vssa}
 C {lab_pin.sym} 1020 800 0 1 {name=l300 lab=vssa}
-T {four units taken straight off the vbn diode: a fixed
-0.7 uA that lowers the curve, so that the trim range
-spans the corners and tt takes an inner code. The
-follower's own current at 0.6 V keeps I_b positive
-at code 0 at every corner} 600 860 0 0 0.2 0.2 {}
+T {four of the six threshold units, drained through the
+injection diode, so the igm diode carries I_R + I_trim - I_th} 600 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=M62 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 1 {name=l301 lab=offset0}
 C {lab_pin.sym} 1180 320 0 0 {name=l302 lab=vref}
@@ -449,10 +448,205 @@ C {lab_pin.sym} 1580 320 0 0 {name=l310 lab=vref}
 C {lab_pin.sym} 1620 350 0 1 {name=l311 lab=vssa}
 C {lab_pin.sym} 1620 320 0 1 {name=l312 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M68 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l313 lab=sum}
+C {lab_pin.sym} 1220 770 0 1 {name=l313 lab=px}
 C {lab_pin.sym} 1180 800 0 0 {name=l314 lab=vref}
 C {lab_pin.sym} 1220 830 0 1 {name=l315 lab=vssa}
 C {lab_pin.sym} 1220 800 0 1 {name=l316 lab=vssa}
-C {code.sym} -800 -800 0 0 {name=topology only_toplevel=false place=header value="* topology: res_high_po offset reference with unit copies for bleed, subtraction and trim,
-* lvt diode pfet mirror on igm, vin-gated replica above the subtracting sink, diode pair for vbn and vbp,
-* native follower from a diode stack on a copy of igm holding the ring rail vring"}
+C {code.sym} -800 -800 0 0 {name=topology only_toplevel=false place=header value="* topology: res_high_po offset reference with unit copies for bleed, threshold and trim,
+* native pass pair clipping vin at a share of vring, replica and threshold injected into igm so the
+* lvt igm diode rectifies, floor copy into the vbn diode, diode pair for vbn and vbp,
+* native follower from a diode stack on copies of igm and the injection holding the ring rail vring"}
+T {threshold and floor} 2600 -880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -800 0 0 {name=M69 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -830 0 1 {name=l400 lab=px}
+C {lab_pin.sym} 2580 -800 0 0 {name=l401 lab=vref}
+C {lab_pin.sym} 2620 -770 0 1 {name=l402 lab=vssa}
+C {lab_pin.sym} 2620 -800 0 1 {name=l403 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -800 0 0 {name=M70 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -830 0 1 {name=l404 lab=px}
+C {lab_pin.sym} 2780 -800 0 0 {name=l405 lab=vref}
+C {lab_pin.sym} 2820 -770 0 1 {name=l406 lab=vssa}
+C {lab_pin.sym} 2820 -800 0 1 {name=l407 lab=vssa}
+T {with M65 to M68, M88, M89, M91 and M92, ten units of threshold I_th, drawn
+through the injection diode beside the bleed replica} 2600 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -560 0 0 {name=M71 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 -590 0 1 {name=l408 lab=vdda}
+C {lab_pin.sym} 2580 -560 0 0 {name=l409 lab=px}
+C {lab_pin.sym} 2620 -530 0 1 {name=l410 lab=px}
+C {lab_pin.sym} 2620 -560 0 1 {name=l411 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -560 0 0 {name=M72 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -590 0 1 {name=l412 lab=vdda}
+C {lab_pin.sym} 2780 -560 0 0 {name=l413 lab=px}
+C {lab_pin.sym} 2820 -530 0 1 {name=l414 lab=px}
+C {lab_pin.sym} 2820 -560 0 1 {name=l415 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -560 0 0 {name=M73 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 -590 0 1 {name=l416 lab=vdda}
+C {lab_pin.sym} 2980 -560 0 0 {name=l417 lab=px}
+C {lab_pin.sym} 3020 -530 0 1 {name=l418 lab=igm}
+C {lab_pin.sym} 3020 -560 0 1 {name=l419 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -560 0 0 {name=M74 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 -590 0 1 {name=l420 lab=vdda}
+C {lab_pin.sym} 3180 -560 0 0 {name=l421 lab=px}
+C {lab_pin.sym} 3220 -530 0 1 {name=l422 lab=igm}
+C {lab_pin.sym} 3220 -560 0 1 {name=l423 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -560 0 0 {name=M75 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -590 0 1 {name=l424 lab=vdda}
+C {lab_pin.sym} 3380 -560 0 0 {name=l425 lab=en}
+C {lab_pin.sym} 3420 -530 0 1 {name=l426 lab=px}
+C {lab_pin.sym} 3420 -560 0 1 {name=l427 lab=vdda}
+T {injection diode and its 1:1 copy into igm: the igm diode
+carries I_R + I_trim - I_th and turns off below zero,
+so the ring's current has no negative part. W = 16 um keeps
+the copy saturated across the igm diode's small V_SG} 2600 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -320 0 0 {name=M76 W=5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -350 0 1 {name=l428 lab=vdda}
+C {lab_pin.sym} 2580 -320 0 0 {name=l429 lab=clamp_feed}
+C {lab_pin.sym} 2620 -290 0 1 {name=l430 lab=sum}
+C {lab_pin.sym} 2620 -320 0 1 {name=l431 lab=vdda}
+T {floor: five copies' worth of the clip's unit feed, five
+reference units straight into the vbn diode at every code
+and input, which also sets the curves' height at every code} 2600 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -320 0 0 {name=M77 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 -350 0 1 {name=l432 lab=vdda}
+C {lab_pin.sym} 2980 -320 0 0 {name=l433 lab=px}
+C {lab_pin.sym} 3020 -290 0 1 {name=l434 lab=vgate}
+C {lab_pin.sym} 3020 -320 0 1 {name=l435 lab=vdda}
+T {restores (I_c + I_th)/2 to the rail stack, which
+the igm copy M51 no longer carries, and keeps vring
+up with the follower off} 3000 -260 0 0 0.2 0.2 {}
+T {input clip} 4000 -880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4000 -800 0 0 {name=R11 L=360 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4000 -830 0 1 {name=l436 lab=vring}
+C {lab_pin.sym} 4000 -770 0 1 {name=l437 lab=tap}
+C {lab_pin.sym} 3980 -800 0 0 {name=l438 lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4100 -800 0 0 {name=R12 L=360 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4100 -830 0 1 {name=l439 lab=tap}
+C {lab_pin.sym} 4100 -770 0 1 {name=l440 lab=div2}
+C {lab_pin.sym} 4080 -800 0 0 {name=l441 lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4200 -800 0 0 {name=R13 L=360 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4200 -830 0 1 {name=l442 lab=div2}
+C {lab_pin.sym} 4200 -770 0 1 {name=l443 lab=div3}
+C {lab_pin.sym} 4180 -800 0 0 {name=l444 lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4300 -800 0 0 {name=R14 L=360 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4300 -830 0 1 {name=l445 lab=div3}
+C {lab_pin.sym} 4300 -770 0 1 {name=l446 lab=div4}
+C {lab_pin.sym} 4280 -800 0 0 {name=l447 lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 -800 0 0 {name=R15 L=360 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 -830 0 1 {name=l448 lab=div4}
+C {lab_pin.sym} 4400 -770 0 1 {name=l449 lab=div5}
+C {lab_pin.sym} 4380 -800 0 0 {name=l450 lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4500 -800 0 0 {name=R16 L=360 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4500 -830 0 1 {name=l451 lab=div5}
+C {lab_pin.sym} 4500 -770 0 1 {name=l452 lab=div6}
+C {lab_pin.sym} 4480 -800 0 0 {name=l453 lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4600 -800 0 0 {name=R17 L=360 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4600 -830 0 1 {name=l454 lab=div6}
+C {lab_pin.sym} 4600 -770 0 1 {name=l455 lab=div7}
+C {lab_pin.sym} 4580 -800 0 0 {name=l456 lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4700 -800 0 0 {name=R18 L=360 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4700 -830 0 1 {name=l457 lab=div7}
+C {lab_pin.sym} 4700 -770 0 1 {name=l458 lab=div8}
+C {lab_pin.sym} 4680 -800 0 0 {name=l459 lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4800 -800 0 0 {name=R19 L=360 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4800 -830 0 1 {name=l460 lab=div8}
+C {lab_pin.sym} 4800 -770 0 1 {name=l461 lab=div_foot}
+C {lab_pin.sym} 4780 -800 0 0 {name=l462 lab=vssa}
+T {nine equal segments from vring, about 3.2 MOhm: the tap sits
+at 8/9 of the rail, which follows the ring's thresholds and not vdda} 4000 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -800 0 0 {name=M78 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -830 0 1 {name=l469 lab=div_foot}
+C {lab_pin.sym} 5380 -800 0 0 {name=l470 lab=en}
+C {lab_pin.sym} 5420 -770 0 1 {name=l471 lab=vssa}
+C {lab_pin.sym} 5420 -800 0 1 {name=l472 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -560 0 0 {name=M79 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -590 0 1 {name=l473 lab=clamp_feed}
+C {lab_pin.sym} 3980 -560 0 0 {name=l474 lab=vref}
+C {lab_pin.sym} 4020 -530 0 1 {name=l475 lab=vssa}
+C {lab_pin.sym} 4020 -560 0 1 {name=l476 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -560 0 0 {name=M80 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -590 0 1 {name=l477 lab=vdda}
+C {lab_pin.sym} 4180 -560 0 0 {name=l478 lab=clamp_feed}
+C {lab_pin.sym} 4220 -530 0 1 {name=l479 lab=clamp_feed}
+C {lab_pin.sym} 4220 -560 0 1 {name=l480 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -560 0 0 {name=M81 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 -590 0 1 {name=l481 lab=vdda}
+C {lab_pin.sym} 4380 -560 0 0 {name=l482 lab=en}
+C {lab_pin.sym} 4420 -530 0 1 {name=l483 lab=clamp_feed}
+C {lab_pin.sym} 4420 -560 0 1 {name=l484 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -560 0 0 {name=M82 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 -590 0 1 {name=l485 lab=vdda}
+C {lab_pin.sym} 4580 -560 0 0 {name=l486 lab=clamp_feed}
+C {lab_pin.sym} 4620 -530 0 1 {name=l487 lab=vclamp}
+C {lab_pin.sym} 4620 -560 0 1 {name=l488 lab=vdda}
+T {one reference unit, mirrored into the compensating pair: the pass pair
+keeps enough gm for a vclip pole far above the clock at 1.0 V} 4000 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 -320 0 0 {name=M83 W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4020 -350 0 1 {name=l489 lab=vclamp}
+C {lab_pin.sym} 3980 -320 0 0 {name=l490 lab=vclamp}
+C {lab_pin.sym} 4020 -290 0 1 {name=l491 lab=cmid}
+C {lab_pin.sym} 4020 -320 0 1 {name=l492 lab=vssa}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4200 -320 0 0 {name=M84 W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4220 -350 0 1 {name=l493 lab=cmid}
+C {lab_pin.sym} 4180 -320 0 0 {name=l494 lab=vclamp}
+C {lab_pin.sym} 4220 -290 0 1 {name=l495 lab=tap}
+C {lab_pin.sym} 4220 -320 0 1 {name=l496 lab=vssa}
+T {native pair at one unit: vclamp sits one pass-pair V_GS
+above the tap, so the pass pair stops at the tap} 4000 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4600 -320 0 0 {name=M85 W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4620 -350 0 1 {name=l497 lab=vin}
+C {lab_pin.sym} 4580 -320 0 0 {name=l498 lab=vclamp}
+C {lab_pin.sym} 4620 -290 0 1 {name=l499 lab=pmid}
+C {lab_pin.sym} 4620 -320 0 1 {name=l500 lab=vssa}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4800 -320 0 0 {name=M86 W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4820 -350 0 1 {name=l501 lab=pmid}
+C {lab_pin.sym} 4780 -320 0 0 {name=l502 lab=vclamp}
+C {lab_pin.sym} 4820 -290 0 1 {name=l503 lab=vclip}
+C {lab_pin.sym} 4820 -320 0 1 {name=l504 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -320 0 0 {name=M87 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 -350 0 1 {name=l505 lab=vclip}
+C {lab_pin.sym} 4980 -320 0 0 {name=l506 lab=vref}
+C {lab_pin.sym} 5020 -290 0 1 {name=l507 lab=vssa}
+C {lab_pin.sym} 5020 -320 0 1 {name=l508 lab=vssa}
+T {pass pair, two in series for a low drain-induced lowering,
+so vclip holds while vin rises to vdda. M87 keeps the same
+unit through it, the only current that vin supplies} 4600 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -800 0 0 {name=M88 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -830 0 1 {name=l515 lab=px}
+C {lab_pin.sym} 2980 -800 0 0 {name=l516 lab=vref}
+C {lab_pin.sym} 3020 -770 0 1 {name=l517 lab=vssa}
+C {lab_pin.sym} 3020 -800 0 1 {name=l518 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -800 0 0 {name=M89 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -830 0 1 {name=l519 lab=px}
+C {lab_pin.sym} 3180 -800 0 0 {name=l520 lab=vref}
+C {lab_pin.sym} 3220 -770 0 1 {name=l521 lab=vssa}
+C {lab_pin.sym} 3220 -800 0 1 {name=l522 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -320 0 0 {name=M90 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 -350 0 1 {name=l523 lab=tap}
+C {lab_pin.sym} 5180 -320 0 0 {name=l524 lab=vref}
+C {lab_pin.sym} 5220 -290 0 1 {name=l525 lab=vssa}
+C {lab_pin.sym} 5220 -320 0 1 {name=l526 lab=vssa}
+T {takes the pair's current back out of the tap,
+so the divider carries no extra load} 5200 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -800 0 0 {name=M91 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -830 0 1 {name=l527 lab=px}
+C {lab_pin.sym} 3380 -800 0 0 {name=l528 lab=vref}
+C {lab_pin.sym} 3420 -770 0 1 {name=l529 lab=vssa}
+C {lab_pin.sym} 3420 -800 0 1 {name=l530 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -800 0 0 {name=M92 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -830 0 1 {name=l531 lab=px}
+C {lab_pin.sym} 3580 -800 0 0 {name=l532 lab=vref}
+C {lab_pin.sym} 3620 -770 0 1 {name=l533 lab=vssa}
+C {lab_pin.sym} 3620 -800 0 1 {name=l534 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -1100 0 0 {name=M93 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -1130 0 1 {name=l535 lab=igm}
+C {lab_pin.sym} 2980 -1100 0 0 {name=l536 lab=vref}
+C {lab_pin.sym} 3020 -1070 0 1 {name=l537 lab=vssa}
+C {lab_pin.sym} 3020 -1100 0 1 {name=l538 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -1100 0 0 {name=M94 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -1130 0 1 {name=l539 lab=sum}
+C {lab_pin.sym} 3180 -1100 0 0 {name=l540 lab=vref}
+C {lab_pin.sym} 3220 -1070 0 1 {name=l541 lab=vssa}
+C {lab_pin.sym} 3220 -1100 0 1 {name=l542 lab=vssa}
+T {keeper: one unit always through the igm diode, taken off
+again at the sum node, so igm stays near its working
+voltage with the follower off and recovers at once} 3000 -1040 0 0 0.2 0.2 {}

@@ -13,8 +13,8 @@ xenable en_pad 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
 vtrim1 trim1 0 {vdd*floor(trim_code/2)}
 
-xgm vdda 0 vin en ibleed igm kabru_gm
-xbias vdda 0 en trim0 trim1 igm ibleed vbp vbn vin vring kabru_bias
+xgm vdda 0 vclip en ibleed igm kabru_gm
+xbias vdda 0 en trim0 trim1 igm ibleed vbp vbn vin vring vclip kabru_bias
 
 * ring load on vbn: eight nfet units, drains near mid-rail
 vload_n load_n 0 0.9
