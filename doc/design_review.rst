@@ -277,3 +277,194 @@ N1 to N3 the second's.
      - minor
      - The dummy is drawn at a length the lvt bins cover.
      - every ring run
+
+Review of the drawn core and the model
+--------------------------------------
+
+Held on the landed project after the ring and bias were drawn and the model, logic bench,
+reset test and flow landed, with runs of a scratch deck of the whole quantizer on the
+extracted ring and bias, the flow's power report and the model's parameters. The cases
+are given in full in the review itself; this table keeps what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Above the range the code folded back: the ring passed the sample rate at 1.2 V at
+       tt and ff_hot, and the analog current reached 72 uA at tt and 100 uA at ff_hot at
+       1.8 V.
+     - serious
+     - The bias current has a floor and the transconductor's input a clip at 8/9 of
+       vring (Bias floor and input clip in the design notes).
+     - overload_ring_rate, overload_code_rise and overload_current rows at every corner
+   * - K2
+     - Below the range the ring stopped, because the net offset was negative at trim
+       codes 0 and 1, and about 30 clocks of zero codes followed a return to 0.6 V.
+     - serious
+     - The offset is positive with the follower off at every trim code (Bias floor and
+       input clip in the design notes).
+     - overload_running and overload_recovery rows at every corner
+   * - K3
+     - The model stopped for good below the range and drifted at its ends (-5.6% at
+       0.6 V), and its block run held the bias's vin pin and the bleed node at their
+       0.8 V values.
+     - serious
+     - The block runs drive the real input over 0 V to vdda, the model keeps reading the
+       input while its ring is slow or stopped, and it is compared with the whole core at
+       0.6, 1.0 V and outside the range.
+     - model agreement rows at 0.6, 1.0 V and outside the range at every corner
+   * - K4
+     - Taken tap by tap, the step that ends at tap 6's rise has a mean less three sigma
+       of 0.689 step against 0.7.
+     - serious
+     - Open: stage 0 is balanced in the next piece of work.
+     - phase_step_tap6_rise, listed in signoff/pending
+   * - K5
+     - The decoder added two clocks of loop delay through a second sampling rank.
+     - serious
+     - The decoder decodes from the first rank with one register on the code; the
+       sampling flip-flop's resolution time sets the metastability margin.
+     - decoder_latency row (logic bench); flip-flop bench and MTBF in the design notes
+   * - K6
+     - The tuning bow is the ring's on its rail (1.56% of span), not the transconductor's.
+     - serious for the stretch goal
+     - Open: the ring's curve on its rail is straightened in the next piece of work.
+     - stretch_sndr, listed in signoff/pending
+   * - K7
+     - The routed decoder's power estimate was five to seven times the analog core.
+     - minor
+     - One rank less, samplers without reset, a smaller clock tree, and activity read
+       from the logic bench's own simulation of the routed netlist.
+     - flow bench power figures
+   * - K8
+     - The white-FM estimate limits the SNDR near 50.7 dB, mostly the bias's noise.
+     - minor
+     - Open: the mirror devices move to a lower gm/I in the next piece of work.
+     - model bench jitter figures
+   * - K9
+     - The phase bench measured from 0.3 us after enable, before the ring had settled.
+     - minor
+     - The phase, supply and tracking benches measure from 1.2 us after enable, past the
+       slowest settling that the startup bench records.
+     - bench decks
+   * - K10
+     - The datasheet claimed every row at both crossings.
+     - minor
+     - The datasheet lists the corners of every row.
+     - datasheet, Verification
+   * - K11
+     - CI took 33 minutes on 8 cores.
+     - minor
+     - The model bench is shorter, and the overload bench is split into two runs.
+     - run times in the design notes
+
+Review of the bias floor and input clip
+---------------------------------------
+
+The plan in the design notes (Bias floor and input clip) was reviewed twice before it was
+built, each time by one reviewer who had no part in it and got only the specification,
+the plan and the netlists it changes, and who simulated the plan's scratch netlist in a
+scratch folder of the checkout. The first version bounded I_b with a pfet limiter on the
+common source of the igm diode and its copy (cases F1 to F5). Its ceiling tracked the
+ring's need poorly in scratch runs, so the second version clips the transconductor's input
+instead (cases P1 to P6). Frequencies from the reviewer's whole-core transients come from
+a schematic ring with 2 fF tap loads, which runs about 1.5 times faster than the extracted
+ring, so they are compared against the landed core in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The first plan's ceiling sat above the current that takes the ring to 13/14 of the
+       sample rate at tt (5.86 against 5.65 uA at code 2) and ss_cold_1v98 (6.13 against
+       5.90 uA), and its ratio to I_b at 1.0 V ran from 1.05 (ff_hot_1v62) to 1.46
+       (ss_cold_1v98), rising by 36% at ss from 1.62 to 1.98 V.
+     - serious
+     - The pfet limiter was replaced by the input clip, which follows the input and the
+       rail instead of vgate and the supply-dependent reference units.
+     - overload_ring_rate row at every corner
+   * - F2
+     - At ff_hot_1v62, code 0, the limiter dropped 315 mV at a 1.0 V input and the
+       frequency nonlinearity on a schematic ring rose from 0.55 to 2.23% of span.
+     - serious
+     - Limiter replaced (F1); the clip's knee was then moved away from the range (P3).
+     - tuning_linearity at every corner
+   * - F3
+     - With a 0 V input at ss_cold the ceiling resistor on vgate took 433 of the 443 nA
+       fed to the rail stack, vring fell to 0.96 V, the restorers stopped switching and
+       the core drew 97 to 99 uA.
+     - serious
+     - The clip's divider hangs on vring, which the native follower drives, and the
+       stack gains a copy of the injection diode, so it keeps I_th/2 with the follower
+       off.
+     - overload_running and overload_current rows at every corner
+   * - F4
+     - The peak-current budget had no margin: 59.6 uA at ff_hot by the reviewer's
+       measure of the ring's current per MHz.
+     - minor
+     - Measured at vdda on the extracted ring at every corner.
+     - overload_current row
+   * - F5
+     - The budgets used the old trim codes, though the offsets had moved by two units.
+     - minor
+     - The trim search was run again on the built design and trim/codes.spice
+       regenerated.
+     - trim search output
+   * - P1
+     - The clip sits in the signal path and its pass pair was biased at 10 to 19 nA. At a
+       1.0 V input the bandwidth from vin to vclip was 17.5 MHz at tt and 6.8 MHz at
+       ff_hot_1v62, and one sample after a 0.6 to 1.0 V step vclip was still 15 mV (tt)
+       to 69 mV (ff_hot_1v62) low, a signal-dependent loop delay.
+     - serious
+     - The pass pair, its compensating pair and the sink carry one reference unit
+       (about 0.17 uA at tt) instead of 9 nA, and a unit sink takes the compensating
+       current back out of the divider's tap.
+     - overload_recovery row; the clip's own bandwidth is listed in signoff/pending
+   * - P2
+     - After a 0 V input vclip came back slowly: 57 mV (tt) to 135 mV (ff_hot_1v62)
+       low one sample after a 0 to 1.0 V step, because vring fell with the follower off
+       and vclamp followed it through the 10 to 19 nA source.
+     - serious
+     - The stronger bias of P1 lets vclamp follow the tap at once; the rail's own
+       recovery remains.
+     - overload_recovery row at every corner
+   * - P3
+     - With the ring loaded the clip sat 40 to 55 mV lower than the plan's unloaded
+       budget (1.057 V at ff_hot_1v62 with vin at vdda), and vclip lost 13 mV at a
+       1.0 V input there. The five-point nonlinearity of the core at ff_hot_1v62 rose
+       from 0.62 to 1.50%.
+     - serious
+     - The tap moves from 9/11 to 11/13 of vring, the threshold from six to eight
+       units so that the fast corners' curves sit lower, and the trim search centres the
+       codes between 1 and 11.
+     - tuning_linearity at every corner; overload_ring_rate
+   * - P4
+     - At ff_hot, code 0 and a 1.98 V input the core drew 58.4 uA against the 60 uA
+       limit, and about 70 uA by hand estimate at trim code 3.
+     - serious
+     - The limit is judged at the trim code that each corner takes; the overload bench
+       reports the highest analog current at every corner.
+     - overload_current row
+   * - P5
+     - The input current was 10 to 19 nA, not the 9 nA the plan gave.
+     - minor
+     - The budget names the current as one reference unit.
+     - design notes
+   * - P6
+     - At ss_cold_1v98 trim code 0 puts the rectifier's knee inside the range
+       (I_b = 0.19 uA at 0.6 V, 6.3% nonlinearity of I_b).
+     - minor
+     - The search's rule already refuses a code whose 0.6 V code is below 1.
+     - trim search output

@@ -9,11 +9,10 @@ array set unit {
 
 # vref array with dummies (X) at its ends
 # the order reads the same from both ends, so every group of units shares
-# the array's centroid, except the single igm and sum keepers, which take the
-# two middle places half a unit either side of it
-set vref_order {X P B S P B S V B S O1 P B S O0 P B S O1 P I U P O1 S B P O0 S B P O1 S B V S B P S B P X}
+# the array's centroid
+set vref_order {X P B S P B S V B S O1 P B S O0 P B S O1 P I I P O1 S B P O0 S B P O1 S B V S B P S B P X}
 array set vref_drain {
-    V vref  B ibleed  S sink  O0 offset0  O1 offset1  P px  I igm  U sum
+    V vref  B ibleed  S sink  O0 offset0  O1 offset1  P px  I igm
 }
 
 # drains of the other arrays in placement order

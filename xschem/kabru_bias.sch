@@ -467,7 +467,7 @@ C {lab_pin.sym} 2820 -830 0 1 {name=l404 lab=px}
 C {lab_pin.sym} 2780 -800 0 0 {name=l405 lab=vref}
 C {lab_pin.sym} 2820 -770 0 1 {name=l406 lab=vssa}
 C {lab_pin.sym} 2820 -800 0 1 {name=l407 lab=vssa}
-T {with M65 to M68, M88, M89, M91 and M92, ten units of threshold I_th, drawn
+T {with M65 to M68, M88, M89, M91 and M92, ten units of threshold, drawn
 through the injection diode beside the bleed replica} 2600 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -560 0 0 {name=M71 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -590 0 1 {name=l408 lab=vdda}
@@ -643,10 +643,9 @@ C {lab_pin.sym} 2980 -1100 0 0 {name=l536 lab=vref}
 C {lab_pin.sym} 3020 -1070 0 1 {name=l537 lab=vssa}
 C {lab_pin.sym} 3020 -1100 0 1 {name=l538 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -1100 0 0 {name=M94 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 -1130 0 1 {name=l539 lab=sum}
+C {lab_pin.sym} 3220 -1130 0 1 {name=l539 lab=igm}
 C {lab_pin.sym} 3180 -1100 0 0 {name=l540 lab=vref}
 C {lab_pin.sym} 3220 -1070 0 1 {name=l541 lab=vssa}
 C {lab_pin.sym} 3220 -1100 0 1 {name=l542 lab=vssa}
-T {keeper: one unit always through the igm diode, taken off
-again at the sum node, so igm stays near its working
-voltage with the follower off and recovers at once} 3000 -1040 0 0 0.2 0.2 {}
+T {M93 and M94: two units drawn from igm, so the igm
+diode rectifies at I_R + I_trim = 8 units} 3000 -1040 0 0 0.2 0.2 {}
