@@ -9,12 +9,11 @@ advance since the previous clock, modulo 14, so it counts ring frequency in four
 a period and its quantization error is first-order shaped.
 
 ```
- vin --2k--> kabru_gm ---igm---> kabru_bias ---vbp,vbn,vring---> kabru_ring ---ring0..6---> 7 x kabru_restorer ---tap0..6---> kabru_decoder ---> code[3:0]
-             lvt follower,       copy of igm less bleed,         stage 0 active-load CS,     two inverters on vring,       samplers, 14-phase map,
-             res_high_po,        trimmed offset current,         stages 1 to 6 starved,      level shifter to vdda         difference mod 14
-             bleed to kabru_bias vbn and vbp diodes, native      all on the rail vring
-                                 follower holding vring
- en, trim[1:0] ---> kabru_gm, kabru_bias, kabru_ring                                                   clk, en ---> kabru_decoder
+ vin --2k--> kabru_bias clip ---vclip---> kabru_gm ---igm---> kabru_bias ---vbp,vbn,vring---> kabru_ring ---ring0..6---> 7 x kabru_restorer ---tap0..6---> kabru_decoder ---> code[3:0]
+             native pass pair at          lvt follower,       threshold and floor,          stage 0 active-load CS,     two inverters on vring,       samplers, 14-phase map,
+             8/9 of vring                 res_high_po,        rectifying igm diode,         stages 1 to 6 starved,      level shifter to vdda         difference mod 14,
+                                          bleed               native follower on vring      all on the rail vring                                     one register
+ en, trim[1:0] ---> kabru_gm, kabru_bias, kabru_ring                                                         clk, en ---> kabru_decoder
 ```
 
 The ring has one active-load common-source stage (stage 0) and six current-starved
@@ -24,6 +23,13 @@ reference run from their own rail vring, the source of a native NMOS follower wh
 sits on a diode stack that carries a copy of the bias current, so the ring's swing does not
 follow vdda. The offset current (two trim bits) places the curve within the code range at
 each corner.
+
+Inside a sigma-delta loop the input can swing from 0 V to vdda. A floor current keeps the
+ring running at every input down to 0 V at every trim code, the bias current rises from it
+monotonically, and a pair of native pass devices clips the transconductor's input at about
+8/9 of the ring rail, so the ring frequency and the analog current stay bounded up to vdda.
+The decoder registers its code once after the samplers: the code after clock edge n is the
+phase advance between the samples of edges n - 2 and n - 1.
 
 ## Results
 
@@ -69,7 +75,7 @@ gives every corner, the power and the error terms, and signoff/pending the open 
 | Block | View | Ports |
 |---|---|---|
 | kabru_gm | xschem | vdda vssa vin en ibleed igm |
-| kabru_bias | xschem, drawn (layout/kabru_bias.tcl) | vdda vssa en trim0 trim1 igm ibleed vbp vbn vin vring |
+| kabru_bias | xschem, drawn (layout/kabru_bias.tcl) | vdda vssa en trim0 trim1 igm ibleed vbp vbn vin vring vclip |
 | kabru_ring | xschem, drawn (layout/kabru_ring.tcl) | vring vssa en vbp vbn ring0 to ring6 |
 | kabru_restorer | xschem | vdda vring vssa in out |
 | kabru_core | SPICE (spice/kabru_core.spice) | vdda vssa vin en trim0 trim1 tap0 to tap6 |
