@@ -73,7 +73,7 @@ are 2, 3, 1, 0 and 3.
 The bias current now has a floor, so the ring runs at every input down to 0 V at every
 corner, and the transconductor's input is clipped at 8/9 of the ring rail, which bounds the
 ring and the current. The clip holds the ring below 13/14 of the sample rate at ss_cold and
-ff_hot_1v62 only: at tt, ff_hot and ss_cold_1v98 the ring passes it above about 1.2 V and
+ff_hot_1v62 only: at tt, ff_hot and ss_cold_1v98 the ring passes it above 1.17 to 1.3 V and
 the code falls back, and at ff_hot the current reaches 64.3 uA. A lower clip bends the
 tuning curve past its limit, and three recorded attempts at the ceiling are in the design
 notes. The return to 0.6 V after a 0 V input takes up to 108 clocks at the ss corners. These
