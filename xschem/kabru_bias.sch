@@ -430,7 +430,7 @@ C {lab_pin.sym} 1020 770 0 1 {name=l297 lab=px}
 C {lab_pin.sym} 980 800 0 0 {name=l298 lab=vref}
 C {lab_pin.sym} 1020 830 0 1 {name=l299 lab=vssa}
 C {lab_pin.sym} 1020 800 0 1 {name=l300 lab=vssa}
-T {four of the six threshold units, drained through the
+T {four of the ten threshold units, drained through the
 injection diode, so the igm diode carries I_R + I_trim - I_th} 600 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=M62 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 1 {name=l301 lab=offset0}
@@ -467,7 +467,7 @@ C {lab_pin.sym} 2820 -830 0 1 {name=l404 lab=px}
 C {lab_pin.sym} 2780 -800 0 0 {name=l405 lab=vref}
 C {lab_pin.sym} 2820 -770 0 1 {name=l406 lab=vssa}
 C {lab_pin.sym} 2820 -800 0 1 {name=l407 lab=vssa}
-T {with M65 to M68, M88, M89, M91 and M92, ten units of threshold, drawn
+T {with M65 to M68, M88, M89, M91 and M92, ten units drawn
 through the injection diode beside the bleed replica} 2600 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -560 0 0 {name=M71 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -590 0 1 {name=l408 lab=vdda}
@@ -503,9 +503,9 @@ C {lab_pin.sym} 2620 -350 0 1 {name=l428 lab=vdda}
 C {lab_pin.sym} 2580 -320 0 0 {name=l429 lab=clamp_feed}
 C {lab_pin.sym} 2620 -290 0 1 {name=l430 lab=sum}
 C {lab_pin.sym} 2620 -320 0 1 {name=l431 lab=vdda}
-T {floor: five copies' worth of the clip's unit feed, five
-reference units straight into the vbn diode at every code
-and input, which also sets the curves' height at every code} 2600 -260 0 0 0.2 0.2 {}
+T {floor: five times M80's width, which gives about 1.8 reference
+units because narrow devices do not keep their ratio, straight into
+the vbn diode at every code and input; it also sets the curves' height} 2600 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -320 0 0 {name=M77 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -350 0 1 {name=l432 lab=vdda}
 C {lab_pin.sym} 2980 -320 0 0 {name=l433 lab=px}
@@ -578,8 +578,8 @@ C {lab_pin.sym} 4620 -590 0 1 {name=l485 lab=vdda}
 C {lab_pin.sym} 4580 -560 0 0 {name=l486 lab=clamp_feed}
 C {lab_pin.sym} 4620 -530 0 1 {name=l487 lab=vclamp}
 C {lab_pin.sym} 4620 -560 0 1 {name=l488 lab=vdda}
-T {one reference unit, mirrored into the compensating pair: the pass pair
-keeps enough gm for a vclip pole far above the clock at 1.0 V} 4000 -500 0 0 0.2 0.2 {}
+T {one reference unit, mirrored into the compensating pair: at 9 nA
+the pass pair left vclip's pole below 20 MHz at 1.0 V} 4000 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 -320 0 0 {name=M83 W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 4020 -350 0 1 {name=l489 lab=vclamp}
 C {lab_pin.sym} 3980 -320 0 0 {name=l490 lab=vclamp}
