@@ -15,7 +15,7 @@ xbench vdda vccd vin_drive clk_drive en_drive trim0 trim1
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 clk en kabru_fixture
 
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6)
-.tran 0.2n 2.2u 1.4u
+.tran 0.2n 2.4u 1.6u
 
 .control
 run

@@ -17,7 +17,7 @@ xhigh vdda_high vdda_high vin_drive clk_drive en_drive trim0 trim1
 + tap0_high tap1_high tap2_high tap3_high tap4_high tap5_high tap6_high clk_high en_high kabru_fixture
 
 .save v(tap0_low) v(tap0_high)
-.tran 0.5n 2.6u
+.tran 0.2n 2.8u
 
 .control
 run

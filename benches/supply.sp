@@ -14,11 +14,11 @@ xbench vdda vccd vin_drive clk_drive en_drive trim0 trim1
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 clk en kabru_fixture
 
 .save i(vdda)
-.tran 0.5n 3u
+.tran 0.2n 3u
 
 .control
 run
-meas tran supply_avg avg i(vdda) from=1.3u to=3u
+meas tran supply_avg avg i(vdda) from=1.6u to=3u
 let current_ua = -1e6*supply_avg
 echo "current_ua = $&current_ua"
 .endc

@@ -185,6 +185,55 @@ def advances(time, taps, level, clock_edges):
     return counts
 
 
+# The decoder's map, as rtl/kabru_decoder.sv builds it at elaboration: odd taps carry
+# y inverted, and each 7-bit y maps to the phase whose valid state is nearest in
+# Hamming distance, the lower phase on a tie.
+ODD_TAPS = 0b0101010
+
+
+def valid_state(phase):
+    """y of ring phase 0 to 13: fills from tap 0 for phases 1 to 7, then empties from tap 0."""
+    if not 0 <= phase < PHASES:
+        raise MeasurementError(f"no ring phase {phase}")
+    if phase <= TAPS:
+        return (1 << phase) - 1
+    return 0x7F & ~((1 << (phase - TAPS)) - 1)
+
+
+def nearest_phase(y):
+    """Phase whose valid state is nearest y, the lower on a tie."""
+    distances = [bin(y ^ valid_state(phase)).count("1") for phase in range(PHASES)]
+    return distances.index(min(distances))
+
+
+PHASE_TABLE = np.array([nearest_phase(y) for y in range(1 << TAPS)])
+
+
+def sampled_phases(time, taps, level, instants):
+    """Phase the decoder's map gives for the taps sampled at each instant."""
+    if len(taps) != TAPS:
+        raise MeasurementError(f"{len(taps)} taps, not {TAPS}")
+    instants = np.asarray(instants, dtype=float)
+    if len(instants) and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise MeasurementError("a sampling instant lies outside the record")
+    sampled = np.zeros(len(instants), dtype=int)
+    for tap, value in enumerate(taps):
+        sampled |= (np.interp(instants, time, value) > level).astype(int) << tap
+    return PHASE_TABLE[sampled ^ ODD_TAPS]
+
+
+def decoded_codes(time, taps, level, clock_edges):
+    """Codes the decoder shows after clock_edges[2:], one register after the samplers.
+
+    The code after edge n is the phase sampled at edge n - 1 less the phase sampled
+    at edge n - 2, modulo 14, as in rtl/kabru_decoder.sv once its reset has released.
+    """
+    if len(clock_edges) < 3:
+        raise MeasurementError("fewer than three clock edges")
+    phases = sampled_phases(time, taps, level, clock_edges)
+    return (phases[1:-1] - phases[:-2]) % PHASES
+
+
 def sample_code(time, bits, level, instants):
     """Code read from output bits (least significant first) at the given instants."""
     code = np.zeros(len(instants), dtype=int)

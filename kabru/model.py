@@ -42,7 +42,7 @@ CHECK_INPUTS = [level for level in CORE_INPUTS if level != AGREEMENT_INPUT]
 # whole period. After a step down to such an input the ring rail is discharged by the
 # ring's own small current alone, which takes about a microsecond.
 STEP = "0.5n"
-ENABLE_SETTLE = 1.4e-6
+ENABLE_SETTLE = 1.75e-6
 BLOCK_SETTLE = 0.3e-6
 CORE_SETTLE = 0.4e-6
 WINDOW = 0.2e-6

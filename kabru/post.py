@@ -13,9 +13,9 @@ TAP_NAMES = [f"v(tap{index})" for index in range(measure.TAPS)]
 
 # input schedules, in step with the decks' pwl sources
 TUNING_INPUTS = [0.6 + 0.05 * step for step in range(9)]
-TUNING_FIRST, TUNING_PERIOD, TUNING_SETTLE = 1.4e-6, 1.0e-6, 0.25e-6
+TUNING_FIRST, TUNING_PERIOD, TUNING_SETTLE = 1.5e-6, 1.0e-6, 0.25e-6
 QUANTIZER_INPUTS = [0.6 + 0.1 * step for step in range(5)]
-QUANTIZER_FIRST, QUANTIZER_PERIOD, QUANTIZER_SETTLE = 1.4e-6, 1.6e-6, 0.3e-6
+QUANTIZER_FIRST, QUANTIZER_PERIOD, QUANTIZER_SETTLE = 1.5e-6, 1.6e-6, 0.3e-6
 CLOCKS = 64
 CODE_NAMES = [f"v(code{bit})" for bit in range(4)]
 
@@ -23,7 +23,7 @@ CODE_NAMES = [f"v(code{bit})" for bit in range(4)]
 # phase advance between edges m - 2 and m - 1
 LATENCY = 1
 READ_DELAY = 10e-9
-TRACKING_START = 1.3e-6
+TRACKING_START = 1.6e-6
 TRACKING_CLOCKS = 256
 
 # the final ring frequency is read over the end of the start-up record
@@ -31,7 +31,7 @@ STARTUP_TAIL = 1.0e-6
 
 # the pushing deck runs one core at each end of the supply range
 PUSHING_LOW, PUSHING_HIGH = 1.62, 1.98
-PUSHING_WINDOW = (1.6e-6, 2.6e-6)
+PUSHING_WINDOW = (1.8e-6, 2.8e-6)
 
 
 def windows(first, period, settle, count):
@@ -83,19 +83,35 @@ def clock_edges(columns, supply):
     return measure.crossings(columns["time"], columns["v(clk)"], supply / 2, 1)
 
 
+def shown_codes(columns, supply):
+    """Clock edges from the third on, and the code the decoder shows after each.
+
+    The codes come from the restorer outputs sampled at the clock's crossings of half
+    supply through the decoder's map (measure.decoded_codes); the tracking bench runs
+    the decoder RTL itself against the same taps.
+    """
+    edges = clock_edges(columns, supply)
+    taps = [columns[name] for name in TAP_NAMES]
+    return edges[2:], measure.decoded_codes(columns["time"], taps, supply / 2, edges)
+
+
+def window_codes(edges, codes, window):
+    """The first CLOCKS codes shown after edges inside window, read READ_DELAY after their edge."""
+    inside = np.nonzero(edges >= window[0])[0][:CLOCKS]
+    if len(inside) < CLOCKS or edges[inside[-1]] + READ_DELAY > window[1]:
+        raise MeasurementError(f"fewer than {CLOCKS} clocks in {window}")
+    return codes[inside]
+
+
 def quantizer(folder, supply):
-    names = ["time", "v(vin_drive)", "v(clk)", "v(tap0)"] + CODE_NAMES
+    names = ["time", "v(vin_drive)", "v(clk)"] + TAP_NAMES
     columns = measure.read_wrdata(folder / "quantizer.dat", names)
     time = columns["time"]
-    edges = clock_edges(columns, supply)
-    bits = [columns[name] for name in CODE_NAMES]
+    edges, codes = shown_codes(columns, supply)
     means, ratios = [], []
     for level, window in zip(QUANTIZER_INPUTS, windows(QUANTIZER_FIRST, QUANTIZER_PERIOD, QUANTIZER_SETTLE, len(QUANTIZER_INPUTS))):
         check_input(columns, "v(vin_drive)", window, level)
-        inside = edges[edges >= window[0]][:CLOCKS]
-        if len(inside) < CLOCKS or inside[-1] + READ_DELAY > window[1]:
-            raise MeasurementError(f"fewer than {CLOCKS} clocks in {window}")
-        means.append(float(np.mean(measure.sample_code(time, bits, supply / 2, inside + READ_DELAY))))
+        means.append(float(np.mean(window_codes(edges, codes, window))))
         ratios.append(measure.frequency(time, columns["v(tap0)"], supply / 2, *window) / measure.SAMPLE_RATE)
     for level, mean, ratio in zip(QUANTIZER_INPUTS, means, ratios):
         print(f"mean_code_{round(level * 1000)}mv = {mean:.4f}")

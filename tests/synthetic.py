@@ -31,6 +31,15 @@ def taps_from_events(time, events):
     return taps
 
 
+def taps_for_advances(time, edges, advances):
+    """Restorer outputs of a ring that starts at phase 0 and advances advances[j] steps
+    between edges[j] and edges[j + 1], its crossings spread evenly inside each interval."""
+    events = []
+    for start, stop, count in zip(edges[:-1], edges[1:], advances):
+        events += [start + (index + 0.5) * (stop - start) / count for index in range(count)]
+    return taps_from_events(time, np.array(events))
+
+
 def clock(time, rising):
     """A clock whose rising edges cross half supply at the given times, high for half a period."""
     period = rising[1] - rising[0]

@@ -180,3 +180,9 @@ def test_reset_and_restart(simulator, tmp_path):
     assert codes[restart:restart + 4] == [0] * 4
     assert codes[restart + 4:] == [2, 2, 2, 2]
     assert codes == expected_codes(rows)
+
+
+def test_the_measurement_map_is_the_decoder_map():
+    # kabru.measure decodes the quantizer and overload benches from the taps with this table
+    from kabru import measure
+    assert [int(phase) for phase in measure.PHASE_TABLE] == [reference_phase(y) for y in range(128)]

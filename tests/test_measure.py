@@ -211,3 +211,43 @@ def test_settle_time_needs_a_tail_inside_the_record():
     time = np.linspace(0, 2e-6, 2001)
     with pytest.raises(MeasurementError):
         measure.settle_time(time, np.zeros_like(time), 0.9, 0.1e-6, 2.5e-6)
+
+
+# the decoder's map and the codes it shows, from taps sampled at the clock edges
+
+def advancing_record(advances):
+    edges = 10.25e-9 + 20e-9 * np.arange(len(advances) + 1)
+    time = np.arange(0, edges[-1] + 20e-9, 0.05e-9)
+    return time, edges, synthetic.taps_for_advances(time, edges, advances)
+
+
+def test_decoded_codes_are_the_advance_two_edges_back():
+    advances = [2, 5, 1, 3, 0, 13, 7, 4]
+    time, edges, taps = advancing_record(advances)
+    codes = measure.decoded_codes(time, taps, SUPPLY / 2, edges)
+    # the code after edge n is the advance between edges n - 2 and n - 1; a swapped
+    # difference would give 12, 9, 13, ... and one edge late would shift the list
+    assert list(codes) == advances[:len(edges) - 2]
+
+
+def test_sampled_phases_follow_the_ring_through_a_turn():
+    time, edges, taps = advancing_record([1] * 15)
+    assert list(measure.sampled_phases(time, taps, SUPPLY / 2, edges)) == [k % 14 for k in range(16)]
+
+
+def test_the_map_keeps_the_lower_phase_on_a_tie():
+    # y = 0b0000010 is one bit from phase 0 (0000000) and one from phase 2 (0000011)
+    assert measure.nearest_phase(0b0000010) == 0
+    assert [measure.nearest_phase(measure.valid_state(phase)) for phase in range(14)] == list(range(14))
+
+
+def test_decoding_refuses_missing_taps_and_edges():
+    time, edges, taps = advancing_record([3] * 6)
+    with pytest.raises(MeasurementError):
+        measure.decoded_codes(time, taps[:6], SUPPLY / 2, edges)
+    with pytest.raises(MeasurementError):
+        measure.decoded_codes(time, taps, SUPPLY / 2, edges[:2])
+    with pytest.raises(MeasurementError):
+        measure.sampled_phases(time, taps, SUPPLY / 2, [time[-1] + 1e-9])
+    with pytest.raises(MeasurementError):
+        measure.valid_state(14)

@@ -13,28 +13,22 @@ CLOCK_FIRST = 10.25e-9
 CLOCK_PERIOD = 20e-9
 
 
-def ring_events(time, rate):
-    """Crossing times of a ring whose frequency at each time point is rate."""
-    phase = np.concatenate(([0.0], np.cumsum(measure.PHASES * rate[:-1] * np.diff(time))))
-    return np.interp(np.arange(1, math.floor(phase[-1]) + 1), phase, time)
-
-
 def by_level(time, levels, values, before):
     """A waveform that takes values[k] from the step of level k on, and before it before the first."""
     index = np.searchsorted([level.step for level in levels], time, side="right") - 1
     return np.where(index < 0, before, np.array(values)[np.clip(index, 0, None)])
 
 
-def record(folder, run, frequencies, codes, currents):
-    """An overload record of one run: codes[k] gives the codes after each clock of level k."""
+def record(folder, run, codes, currents):
+    """An overload record of one run: codes[k] gives the codes shown after each clock of level k.
+
+    The code after edge n is the ring's advance between edges n - 2 and n - 1, so the
+    ring is built from the codes two clocks on; its frequency follows from them.
+    """
     levels = overload.RUNS[run]
     stop = levels[-1].stop
     time = np.arange(0.0, stop + GRID, GRID)
     inputs = [SUPPLY if level.input is None else level.input for level in levels]
-    rate = by_level(time, levels, frequencies, frequencies[0])
-    events = ring_events(time, rate)
-    taps = synthetic.taps_from_events(time, events)
-
     edges = np.arange(CLOCK_FIRST, stop, CLOCK_PERIOD)
     shown = []
     for edge in edges:
@@ -42,9 +36,8 @@ def record(folder, run, frequencies, codes, currents):
         after = np.count_nonzero((edges > levels[index].step) & (edges <= edge)) - 1
         sequence = codes[index]
         shown.append(sequence[min(after, len(sequence) - 1)] if after >= 0 else sequence[-1])
-    shown = np.array(shown)
-    position = np.searchsorted(edges, time, side="right") - 1
-    code = np.where(position < 0, 0, shown[np.clip(position, 0, None)])
+    advances = shown[2:] + [shown[-1]] * 2
+    taps = synthetic.taps_for_advances(time, edges, advances[:len(edges) - 1])
 
     columns = {
         "time": time,
@@ -53,8 +46,12 @@ def record(folder, run, frequencies, codes, currents):
         "i(vdda)": -by_level(time, levels, currents, currents[0]),
     }
     columns.update({f"v(tap{tap})": taps[tap] for tap in range(measure.TAPS)})
-    columns.update({f"v(code{bit})": ((code >> bit) & 1) * SUPPLY for bit in range(4)})
     synthetic.write(folder / "overload.dat", columns)
+
+
+def ring_mhz(mean):
+    """Ring frequency of a mean code, in MHz."""
+    return mean * measure.SAMPLE_RATE / measure.PHASES / 1e6
 
 
 def steady(mean):
@@ -70,7 +67,6 @@ def figures(capsys):
 
 
 # run 1 climbs 1.2, 1.4, 1.6 V and the supply, then returns to 0.6 V
-HIGH_FREQUENCIES = [42e6, 44e6, 45e6, 46e6, 12e6]
 HIGH_MEANS = [11.75, 12.25, 12.5, 12.8125, 3.25]
 HIGH_CURRENTS = [42e-6, 50e-6, 44e-6, 45e-6, 20e-6]
 
@@ -83,13 +79,13 @@ def high_codes(recovery=None):
 
 
 def test_run_figures_follow_the_known_ring(tmp_path, capsys):
-    record(tmp_path, 1, HIGH_FREQUENCIES, high_codes([13, 13, 9, 5, 3]), HIGH_CURRENTS)
+    record(tmp_path, 1, high_codes([13, 13, 9, 5, 3]), HIGH_CURRENTS)
     overload.overload(tmp_path, SUPPLY, 1)
     result = figures(capsys)
-    assert float(result["freq_mhz_1400mv"]) == pytest.approx(44.0, rel=1e-3)
-    assert float(result["freq_mhz_1800mv"]) == pytest.approx(46.0, rel=1e-3)
-    assert float(result["freq_min_mhz"]) == pytest.approx(12.0, rel=1e-3)
-    assert float(result["ring_ratio_max"]) == pytest.approx(0.92, rel=1e-3)
+    assert float(result["freq_mhz_1400mv"]) == pytest.approx(ring_mhz(12.25), rel=0.01)
+    assert float(result["freq_mhz_1800mv"]) == pytest.approx(ring_mhz(12.8125), rel=0.01)
+    assert float(result["freq_min_mhz"]) == pytest.approx(ring_mhz(3.25), rel=0.01)
+    assert float(result["ring_ratio_max"]) == pytest.approx(12.8125 / 14, rel=0.01)
     assert float(result["mean_code_1200mv"]) == pytest.approx(11.75)
     assert float(result["code_rise_min"]) == pytest.approx(0.25)
     assert float(result["current_max_ua"]) == pytest.approx(50.0, rel=1e-3)
@@ -100,7 +96,7 @@ def test_run_figures_follow_the_known_ring(tmp_path, capsys):
 
 @pytest.mark.parametrize("late, expected", [([3, 13, 3], 3), ([13, 3, 13, 13], 5), ([], 1)])
 def test_recovery_waits_for_the_last_code_out(tmp_path, capsys, late, expected):
-    record(tmp_path, 1, HIGH_FREQUENCIES, high_codes(late), HIGH_CURRENTS)
+    record(tmp_path, 1, high_codes(late), HIGH_CURRENTS)
     overload.overload(tmp_path, SUPPLY, 1)
     assert figures(capsys)["recovery_clocks"] == str(expected)
 
@@ -109,13 +105,13 @@ def test_recovery_waits_for_the_last_code_out(tmp_path, capsys, late, expected):
 def test_current_and_rate_take_the_highest_level(tmp_path, capsys, highest):
     currents = [30e-6] * 5
     currents[highest] = 58e-6
-    frequencies = list(HIGH_FREQUENCIES)
-    frequencies[highest] = 47e6
-    record(tmp_path, 1, frequencies, high_codes(), currents)
+    codes = high_codes()
+    codes[highest] = steady(13.25)
+    record(tmp_path, 1, codes, currents)
     overload.overload(tmp_path, SUPPLY, 1)
     result = figures(capsys)
     assert float(result["current_max_ua"]) == pytest.approx(58.0, rel=1e-3)
-    assert float(result["ring_ratio_max"]) == pytest.approx(0.94, rel=1e-3)
+    assert float(result["ring_ratio_max"]) == pytest.approx(13.25 / 14, rel=0.01)
 
 
 @pytest.mark.parametrize("falling", [1, 3])
@@ -123,17 +119,16 @@ def test_a_fall_of_two_counts_is_seen(tmp_path, capsys, falling):
     means = list(HIGH_MEANS)
     means[falling] = means[falling - 1] - 2 / 64
     codes = [steady(mean) for mean in means]
-    record(tmp_path, 1, HIGH_FREQUENCIES, codes, HIGH_CURRENTS)
+    record(tmp_path, 1, codes, HIGH_CURRENTS)
     overload.overload(tmp_path, SUPPLY, 1)
     assert float(figures(capsys)["code_rise_min"]) == pytest.approx(-2 / 64)
 
 
 def test_a_stopped_ring_at_0v_reads_zero(tmp_path, capsys):
-    frequencies = [0.0, 12e6, 25e6, 38e6, 41e6, 44e6]
-    means = [0.0, 3.375, 7.0, 10.625, 11.5, 12.25]
+    means = [0.0, 3.375, 10.625, 11.5, 12.25]
     codes = [steady(mean) for mean in means]
     codes[1] = [0] * 12 + [1, 2] + codes[1]
-    record(tmp_path, 0, frequencies, codes, [10e-6, 20e-6, 27e-6, 34e-6, 36e-6, 40e-6])
+    record(tmp_path, 0, codes, [10e-6, 20e-6, 34e-6, 36e-6, 40e-6])
     overload.overload(tmp_path, SUPPLY, 0)
     result = figures(capsys)
     assert float(result["freq_mhz_0mv"]) == 0.0
@@ -143,24 +138,24 @@ def test_a_stopped_ring_at_0v_reads_zero(tmp_path, capsys):
 
 
 def test_a_slow_ring_at_0v_is_read_from_every_tap(tmp_path, capsys):
-    frequencies = [1.1e6, 12e6, 25e6, 38e6, 41e6, 44e6]
-    codes = [steady(mean) for mean in [0.25, 3.375, 7.0, 10.625, 11.5, 12.25]]
-    record(tmp_path, 0, frequencies, codes, [10e-6, 20e-6, 27e-6, 34e-6, 36e-6, 40e-6])
+    # one step every fourth clock: a ring at a quarter step a clock
+    codes = [[1, 0, 0, 0] * 1024] + [steady(mean) for mean in [3.375, 10.625, 11.5, 12.25]]
+    record(tmp_path, 0, codes, [10e-6, 20e-6, 34e-6, 36e-6, 40e-6])
     overload.overload(tmp_path, SUPPLY, 0)
-    assert float(figures(capsys)["freq_mhz_0mv"]) == pytest.approx(1.1, rel=0.01)
+    assert float(figures(capsys)["freq_mhz_0mv"]) == pytest.approx(ring_mhz(0.25), rel=0.01)
 
 
 def test_a_code_still_out_at_the_end_never_recovers(tmp_path, capsys):
     # the last clocks after the 64-clock window jump away from the settled code
     codes = high_codes()
     codes[-1] = codes[-1][:113] + [13] * 100
-    record(tmp_path, 1, HIGH_FREQUENCIES, codes, HIGH_CURRENTS)
+    record(tmp_path, 1, codes, HIGH_CURRENTS)
     overload.overload(tmp_path, SUPPLY, 1)
     assert figures(capsys)["recovery_clocks"] == "inf"
 
 
 def test_a_wrong_schedule_or_record_fails(tmp_path):
-    record(tmp_path, 1, HIGH_FREQUENCIES, high_codes(), HIGH_CURRENTS)
+    record(tmp_path, 1, high_codes(), HIGH_CURRENTS)
     with pytest.raises(MeasurementError):
         overload.overload(tmp_path, SUPPLY, 0)
     with pytest.raises(MeasurementError):

@@ -60,7 +60,7 @@ def quantized_record(time, events, clock, codes_from_phase):
 
 def test_tracking_finds_a_code_off_by_two(tmp_path, capsys):
     time = np.arange(0, 7e-6, 0.05e-9)
-    events = synthetic.ring_event_times(lambda t: 2.3e-9 + 1.2e-9 * np.sin(2 * np.pi * 1e5 * t), 0.3e-6, 7e-6)
+    events = synthetic.ring_event_times(lambda t: 2.6e-9 + 1.0e-9 * np.sin(2 * np.pi * 1e5 * t), 0.3e-6, 7e-6)
     clock = 20e-9
     wrong = {}
 
@@ -171,3 +171,42 @@ def test_pushing_fails_on_a_stopped_ring(tmp_path):
     pushing_file(tmp_path, 30e6, 0.0)
     with pytest.raises(MeasurementError):
         post.pushing(tmp_path, SUPPLY)
+
+
+def quantizer_file(folder, means):
+    """A quantizer record whose ring advances a steady pattern of each level's mean code."""
+    edges = 10.25e-9 + 20e-9 * np.arange(476)
+    time = np.arange(0, 9.52e-6, 0.1e-9)
+    steps = [post.QUANTIZER_FIRST + post.QUANTIZER_PERIOD * k for k in range(1, 5)]
+    advances = []
+    for edge in edges[:-1]:
+        mean = means[np.searchsorted(steps, edge)]
+        low = int(np.floor(mean))
+        advances.append(low + 1 if len(advances) % 8 < round((mean - low) * 8) else low)
+    taps = synthetic.taps_for_advances(time, edges, advances)
+    columns = {"time": time, "v(vin_drive)": staircase(time, post.QUANTIZER_INPUTS, post.QUANTIZER_FIRST, post.QUANTIZER_PERIOD),
+               "v(clk)": synthetic.clock(time, edges)}
+    columns.update({f"v(tap{index})": tap for index, tap in enumerate(taps)})
+    synthetic.write(folder / "quantizer.dat", columns)
+
+
+@pytest.mark.parametrize("means, span, rise", [
+    ([2.5, 4.25, 6.0, 7.75, 9.5], 7.0, 1.75),
+    ([2.5, 4.25, 4.0, 7.75, 9.5], 7.0, -0.25),
+])
+def test_quantizer_means_come_from_the_decoded_taps(tmp_path, capsys, means, span, rise):
+    quantizer_file(tmp_path, means)
+    post.quantizer(tmp_path, SUPPLY)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["mean_code_600mv"]) == pytest.approx(means[0])
+    assert float(figures["code_span"]) == pytest.approx(span)
+    assert float(figures["code_rise_min"]) == pytest.approx(rise)
+    assert float(figures["ring_ratio_max"]) == pytest.approx(9.5 / 14, rel=0.01)
+
+
+def test_quantizer_refuses_a_record_without_its_taps(tmp_path):
+    quantizer_file(tmp_path, [2.5, 4.25, 6.0, 7.75, 9.5])
+    path = tmp_path / "quantizer.dat"
+    path.write_text(path.read_text().replace("v(tap6)", "v(code0)"))
+    with pytest.raises(MeasurementError):
+        post.quantizer(tmp_path, SUPPLY)
