@@ -2,7 +2,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := kabru_gm kabru_bias kabru_ring kabru_restorer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout setup test check clean mismatch passives records
+.PHONY: all netlist layout setup test check clean mismatch passives records trim
 
 all: netlist cosim layout
 
@@ -35,6 +35,11 @@ mismatch: all
 
 passives: all
 	signoff sim benches/dev/passives.toml bleed phase tuning supply --corner ff_rc_high,ss_rc_low -j 6 --out build/passives
+
+# the trim search at the five corners, and trim/codes.spice written from it
+trim: all
+	signoff sim benches/dev/trim.toml trim --corner tt,ss_cold,ff_hot,ff_hot_1v62,ss_cold_1v98 -j 5 --out build/trim_search
+	python3 -m kabru.trim write build/trim_search
 
 # SNDR against amplitude, -40 to 0 dBFS, and the SNDR budget, from the model's
 # parameters at tt and ss_cold

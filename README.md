@@ -116,7 +116,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pend
 | Set up and run the main job (build, tests, sign-off) | `bash .ci/run` |
 | Set up, build and run the tests | `make check` |
 | One bench at one corner | `signoff sim signoff/kabru.toml BENCH --corner tt` |
-| Choose the trim codes | `signoff sim signoff/kabru.toml trim --corner tt,ss_cold,ff_hot,ff_hot_1v62,ss_cold_1v98 -j 5 --out build/trim_search`, then `python3 -m kabru.trim write build/trim_search` |
+| Choose the trim codes | `make trim`: the trim search of `benches/dev/trim.toml` at the five corners, then `python3 -m kabru.trim write build/trim_search` writes `trim/codes.spice` (outside CI) |
 | Mismatch spreads at tt, outside CI | `make mismatch` |
 | Passives against transistors, outside CI | `make passives` |
 | SNDR against amplitude and the SNDR budget, outside CI | `make records` |
