@@ -29,6 +29,11 @@ TRACKING_CLOCKS = 256
 # the final ring frequency is read over the end of the start-up record
 STARTUP_TAIL = 1.0e-6
 
+# steps of the tuning deck that time the input clip: (time, from, to), and the spans
+# averaged before and after each
+CLIP_STEPS = [(9.5e-6, 0.95, 1.0), (10.5e-6, 1.0, 1.05)]
+CLIP_BEFORE, CLIP_AFTER = 50e-9, (150e-9, 200e-9)
+
 # the pushing deck runs one core at each end of the supply range
 PUSHING_LOW, PUSHING_HIGH = 1.62, 1.98
 PUSHING_WINDOW = (1.8e-6, 2.8e-6)
@@ -47,7 +52,8 @@ def check_input(columns, name, window, expected):
 
 
 def tuning(folder, supply):
-    columns = measure.read_wrdata(folder / "tuning.dat", ["time", "v(vin_drive)", "v(tap0)"])
+    columns = measure.read_wrdata(folder / "tuning.dat",
+                                  ["time", "v(vin_drive)", "v(tap0)", "v(xbench.vin)", "v(xbench.xcore.vclip)"])
     frequencies = []
     for level, window in zip(TUNING_INPUTS, windows(TUNING_FIRST, TUNING_PERIOD, TUNING_SETTLE, len(TUNING_INPUTS))):
         check_input(columns, "v(vin_drive)", window, level)
@@ -57,6 +63,7 @@ def tuning(folder, supply):
         print(f"freq_mhz_{round(level * 1000)}mv = {value / 1e6:.4f}")
     print(f"gain_mhz_per_v = {np.polyfit(TUNING_INPUTS, frequencies, 1)[0] / 1e6:.3f}")
     print(f"nonlinearity_pct = {measure.nonlinearity_pct(TUNING_INPUTS, frequencies):.4f}")
+    clip(columns)
 
 
 def phase(folder, supply):
@@ -163,6 +170,43 @@ def pushing(folder, supply):
     print(f"freq_mhz_1v62 = {low / 1e6:.4f}")
     print(f"freq_mhz_1v98 = {high / 1e6:.4f}")
     print(f"pushing_pct = {measure.change_pct(low, high):.4f}")
+
+
+def step_delay(time, driven, follower, step, before, after):
+    """Delay from driven to follower at the half-way point of a step at step, and the
+    follower's settled change over the driven one's. before is the span averaged ahead of
+    the step and after the (start, stop) span averaged after it, both from step."""
+    def settled(value, start, stop):
+        return measure.window_mean(time, value, step + start, step + stop)
+
+    halfway = []
+    for value in (driven, follower):
+        low, high = settled(value, -before, 0.0), settled(value, *after)
+        if abs(high - low) < 1e-3:
+            raise MeasurementError(f"no step at {step} s")
+        direction = 1 if high > low else -1
+        times = measure.crossings(time, value, (low + high) / 2, direction)
+        # a step drawn as a jump may cross on the sample at the step itself
+        times = times[(times > step - 1e-9) & (times < step + after[0])]
+        if len(times) == 0:
+            raise MeasurementError(f"no half-way crossing after {step} s")
+        halfway.append((times[0], high - low))
+    (driven_time, driven_change), (follower_time, follower_change) = halfway
+    return follower_time - driven_time, follower_change / driven_change
+
+
+def clip(columns):
+    """Delay and gain of the input clip at each of CLIP_STEPS, from vin_drive, the core's vin
+    pin and vclip; prints them and returns the longest delay."""
+    delays = []
+    for step, _, level in CLIP_STEPS:
+        check_input(columns, "v(vin_drive)", (step + CLIP_AFTER[0], step + CLIP_AFTER[1]), level)
+        delay, gain = step_delay(columns["time"], columns["v(xbench.vin)"], columns["v(xbench.xcore.vclip)"],
+                                 step, CLIP_BEFORE, CLIP_AFTER)
+        print(f"clip_delay_ns_{round(level * 1000)}mv = {1e9 * delay:.4f}")
+        print(f"clip_gain_{round(level * 1000)}mv = {gain:.4f}")
+        delays.append(delay)
+    print(f"clip_delay_ns_max = {1e9 * max(delays):.4f}")
 
 
 BENCHES = {"bleed": bleed, "pushing": pushing, "quantizer": quantizer, "tracking": tracking, "tuning": tuning, "phase": phase, "startup": startup}

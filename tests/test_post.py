@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.signal import lfilter
 
 from kabru import measure, post
 from kabru.measure import MeasurementError
@@ -12,17 +13,33 @@ def staircase(time, levels, first, period):
     return np.array(levels)[index]
 
 
-def tuning_file(folder, bow_at=None):
-    time = np.arange(0, post.TUNING_FIRST + len(post.TUNING_INPUTS) * post.TUNING_PERIOD, 0.05e-9)
+def lagged(time, value, lag, tau=1e-9):
+    """value through a first-order lag of tau, then delayed by lag."""
+    share = (time[1] - time[0]) / tau
+    filtered, _ = lfilter([share], [1, share - 1], value, zi=[(1 - share) * value[0]])
+    return np.interp(time - lag, time, filtered)
+
+
+def tuning_file(folder, bow_at=None, clip_lag=0.5e-9, clip_gain=0.98):
+    """A tuning record: a ring at known frequencies at each input, and the two clip steps
+    at the end, where the core's vin pin follows the input through 1 ns and vclip follows
+    the pin clip_lag later with its changes scaled by clip_gain."""
+    stop = post.CLIP_STEPS[-1][0] + post.CLIP_AFTER[1] + 10e-9
+    time = np.arange(0, stop, 0.05e-9)
     frequencies = [10e6 + 40e6 * (level - 0.6) for level in post.TUNING_INPUTS]
     if bow_at is not None:
         frequencies[bow_at] += 0.3e6
-    phase = np.zeros_like(time)
-    vin = staircase(time, post.TUNING_INPUTS, post.TUNING_FIRST, post.TUNING_PERIOD)
-    rate = staircase(time, frequencies, post.TUNING_FIRST, post.TUNING_PERIOD)
+    inputs = post.TUNING_INPUTS + [post.CLIP_STEPS[-1][2]]
+    steps = post.TUNING_FIRST + post.TUNING_PERIOD * np.arange(1, len(inputs))
+    level = np.searchsorted(steps, time, side="left")
+    vin = np.array(inputs)[level]
+    rate = np.array(frequencies + [frequencies[-1]])[level]
     phase = np.cumsum(rate) * (time[1] - time[0])
     tap = np.where(phase % 1 < 0.5, SUPPLY, 0.0)
-    synthetic.write(folder / "tuning.dat", {"time": time, "v(vin_drive)": vin, "v(tap0)": tap})
+    pin = lagged(time, vin, 0.0)
+    clip = inputs[0] - 0.02 + clip_gain * (lagged(time, vin, clip_lag) - inputs[0])
+    synthetic.write(folder / "tuning.dat", {"time": time, "v(vin_drive)": vin, "v(tap0)": tap,
+                                            "v(xbench.vin)": pin, "v(xbench.xcore.vclip)": clip})
     return frequencies
 
 
@@ -210,3 +227,39 @@ def test_quantizer_refuses_a_record_without_its_taps(tmp_path):
     path.write_text(path.read_text().replace("v(tap6)", "v(code0)"))
     with pytest.raises(MeasurementError):
         post.quantizer(tmp_path, SUPPLY)
+
+
+@pytest.mark.parametrize("lag, gain", [(0.5e-9, 0.9), (2e-9, 1.0), (-0.3e-9, 1.0)])
+def test_clip_delay_and_gain_of_a_known_follower(tmp_path, capsys, lag, gain):
+    tuning_file(tmp_path, clip_lag=lag, clip_gain=gain)
+    post.tuning(tmp_path, SUPPLY)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["clip_delay_ns_1000mv"]) == pytest.approx(lag * 1e9, abs=0.02)
+    assert float(figures["clip_delay_ns_1050mv"]) == pytest.approx(lag * 1e9, abs=0.02)
+    assert float(figures["clip_gain_1050mv"]) == pytest.approx(gain, rel=0.01)
+    assert float(figures["clip_delay_ns_max"]) == pytest.approx(lag * 1e9, abs=0.02)
+
+
+@pytest.mark.parametrize("lags", [(0.3e-9, 0.8e-9), (0.8e-9, 0.3e-9)])
+def test_clip_takes_the_longer_delay(capsys, lags):
+    time = np.arange(9.4e-6, 10.71e-6, 0.05e-9)
+    columns = {"time": time}
+    drive, follower = np.full_like(time, 0.95), np.full_like(time, 0.95)
+    for (step, low, high), lag in zip(post.CLIP_STEPS, lags):
+        drive = np.where(time > step, high, drive)
+        follower = np.where(time > step + lag, high, follower)
+    columns.update({"v(vin_drive)": drive, "v(xbench.vin)": drive, "v(xbench.xcore.vclip)": follower})
+    post.clip(columns)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["clip_delay_ns_1000mv"]) == pytest.approx(lags[0] * 1e9, abs=0.03)
+    assert float(figures["clip_delay_ns_max"]) == pytest.approx(max(lags) * 1e9, abs=0.03)
+
+
+def test_clip_refuses_a_follower_that_never_moves(tmp_path):
+    tuning_file(tmp_path)
+    path = tmp_path / "tuning.dat"
+    header, data = measure.read_table(path)
+    data[:, header.index("v(xbench.xcore.vclip)")] = 0.9
+    synthetic.write(path, dict(zip(header, data.T)))
+    with pytest.raises(MeasurementError):
+        post.tuning(tmp_path, SUPPLY)
