@@ -323,8 +323,10 @@ are given in full in the review itself; this table keeps what covers each.
      - Taken tap by tap, the step that ends at tap 6's rise has a mean less three sigma
        of 0.689 step against 0.7.
      - serious
-     - Open: stage 0 is balanced in the next piece of work.
-     - phase_step_tap6_rise, listed in signoff/pending
+     - Met without a change to stage 0: with the bias floor and clip every one of the 14
+       per-tap rows holds (worst 1.21 steps at three sigma), so its pending row was taken
+       out.
+     - the 14 phase_step_tap rows at tt
    * - K5
      - The decoder added two clocks of loop delay through a second sampling rank.
      - serious
@@ -350,9 +352,11 @@ are given in full in the review itself; this table keeps what covers each.
    * - K9
      - The phase bench measured from 0.3 us after enable, before the ring had settled.
      - minor
-     - The phase, supply and tracking benches measure from 1.2 us after enable, past the
-       slowest settling that the startup bench records.
-     - bench decks
+     - Every bench measures after the slowest settling that the startup bench records at
+       its corners (1.71 us at ss_cold): the tuning, quantizer and overload benches from
+       1.75 us or later, the model's runs from 1.75 us, and the tt-only phase, supply and
+       tracking benches from 1.6 us, the longer of the two figures at tt.
+     - bench decks, Sign-off run times in the design notes
    * - K10
      - The datasheet claimed every row at both crossings.
      - minor
@@ -361,8 +365,11 @@ are given in full in the review itself; this table keeps what covers each.
    * - K11
      - CI took 33 minutes on 8 cores.
      - minor
-     - The model bench is shorter, and the overload bench is split into two runs.
-     - run times in the design notes
+     - The quantizer and overload benches read the code from the taps at the clock edges
+       through the decoder's map instead of running the decoder RTL in the loop (the
+       tracking bench still does); the overload bench no longer repeats the range; the
+       trim search, which no row reads, left CI for `make trim`.
+     - run times in the design notes; ci_time in signoff/pending while over 25 minutes
 
 Review of the bias floor and input clip
 ---------------------------------------
