@@ -34,7 +34,7 @@ mismatch: all
 	signoff sim benches/dev/mismatch.toml tuning quantizer --corner tt -j 6 --out build/mismatch
 
 passives: all
-	signoff sim benches/dev/passives.toml bleed phase tuning supply --corner ff_rc_high,ss_rc_low --samples 0 -j 6 --out build/passives
+	signoff sim benches/dev/passives.toml bleed phase tuning supply --corner ff_rc_high,ss_rc_low -j 6 --out build/passives
 
 # the trim search at the five corners, and trim/codes.spice written from it
 trim: all

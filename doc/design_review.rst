@@ -438,7 +438,9 @@ ring, so they are compared against the landed core in the same run.
      - The pass pair, its compensating pair and the sink carry one reference unit
        (about 0.17 uA at tt) instead of 9 nA, and a unit sink takes the compensating
        current back out of the divider's tap.
-     - overload_recovery row; the clip's own bandwidth is listed in signoff/pending
+     - overload_recovery row; clip_delay row, the delay from vin to vclip timed by the
+       tuning bench's steps to 1.0 and 1.05 V at every corner (open at ff_hot_1v62, 2.71 ns
+       against 2 ns, in signoff/pending)
    * - P2
      - After a 0 V input vclip came back slowly: 57 mV (tt) to 135 mV (ff_hot_1v62)
        low one sample after a 0 to 1.0 V step, because vring fell with the follower off

@@ -76,11 +76,16 @@ def overload(folder, supply, run):
     sweep = [values["mean_code"] for level, values in zip(levels, figures) if level.sweep]
     returns = [recovery(edges, codes, level, values["mean_code"])
                for level, values in zip(levels, figures) if level.returning]
+    # codes of the settled window itself that lie more than one code from its mean: where
+    # there are any, the recovery count runs on past the return
+    strays = [int(np.count_nonzero(np.abs(window_codes(edges, codes, (level.start, level.stop)) - values["mean_code"]) > 1))
+              for level, values in zip(levels, figures) if level.returning]
     frequencies = [values["frequency"] for values in figures]
     print(f"freq_min_mhz = {min(frequencies) / 1e6:.4f}")
     print(f"ring_ratio_max = {max(frequencies) / measure.SAMPLE_RATE:.5f}")
     print(f"code_rise_min = {np.min(np.diff(sweep)):.6f}")
     print(f"recovery_clocks = {max(returns)}")
+    print(f"settled_strays = {max(strays)}")
     print(f"current_max_ua = {1e6 * max(values['current'] for values in figures):.3f}")
 
 

@@ -215,3 +215,22 @@ def test_recovery_clocks_known_answers():
     assert measure.recovery_clocks([5, 4, 2], 3.0) == 2
     with pytest.raises(MeasurementError):
         measure.recovery_clocks([], 3.0)
+
+
+def test_a_stray_code_in_the_settled_window_is_counted(tmp_path, capsys):
+    # one code two away from the settled mean, ten clocks into the 64-clock window
+    codes = high_codes()
+    settle_clocks = round((overload.RUNS[1][-1].start - overload.RUNS[1][-1].step) / CLOCK_PERIOD)
+    codes[-1] = list(codes[-1])
+    codes[-1][settle_clocks + 10] = 6
+    record(tmp_path, 1, codes, HIGH_CURRENTS)
+    overload.overload(tmp_path, SUPPLY, 1)
+    result = figures(capsys)
+    assert result["settled_strays"] == "1"
+    assert int(result["recovery_clocks"]) == settle_clocks + 12
+
+
+def test_a_clean_settled_window_has_no_strays(tmp_path, capsys):
+    record(tmp_path, 1, high_codes([13, 13, 9, 5, 3]), HIGH_CURRENTS)
+    overload.overload(tmp_path, SUPPLY, 1)
+    assert figures(capsys)["settled_strays"] == "0"

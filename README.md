@@ -33,56 +33,60 @@ phase advance between the samples of edges n - 2 and n - 1.
 
 ## Results
 
-Figures from `signoff run signoff/kabru.toml --only spec` on commit cbae41b (2026-12-26), on
-the extracted layouts of kabru_ring and kabru_bias with the schematics of kabru_gm and
-kabru_restorer, or on the real-number model built from those blocks where the Where column
-says model. The worst of the five corners is shown: tt, ss_cold, ff_hot, and the two
-crossings ff_hot_1v62 (ff, 85 C, 1.62 V) and ss_cold_1v98 (ss, -40 C, 1.98 V). The trim codes
-are 2, 3, 1, 0 and 3.
+Figures from `signoff run signoff/kabru.toml` in the clean-clone run of `bash .ci/run` on
+commit beca487 (2026-12-26), on the extracted layouts of kabru_ring and kabru_bias with the
+schematics of kabru_gm and kabru_restorer, or on the real-number model built from those
+blocks where the Where column says model. The worst of the five corners is shown: tt,
+ss_cold, ff_hot, and the two crossings ff_hot_1v62 (ff, 85 C, 1.62 V) and ss_cold_1v98 (ss,
+-40 C, 1.98 V). The trim codes are 2, 3, 1, 0 and 3.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Code span, 0.6 to 1.0 V | at least 6 codes | 6.84 codes | ss_cold | met |
+| Code span, 0.6 to 1.0 V | at least 6 codes | 6.89 codes | ss_cold | met |
 | Smallest code rise between inputs | at least 1/64 code | 1.59 codes | ss_cold | met |
-| Ring frequency over sample rate, 0.6 to 1.0 V | below 13/14 | 0.737 | ff_hot_1v62 | met |
+| Ring frequency over sample rate, 0.6 to 1.0 V | below 13/14 | 0.738 | ff_hot_1v62 | met |
 | Code error on a 100 kHz sine | at most 1 step | 1 step | tt | met |
-| Analog supply current at 0.8 V | at most 40 uA (goal 25) | 29.6 uA | tt | met (goal missed) |
+| Analog supply current at 0.8 V | at most 40 uA (goal 25) | 29.2 uA | tt | met (goal missed) |
 | Tuning nonlinearity | at most 1.5% | 1.29% | ss_cold | met |
-| Phase-step error, worst tap, 3 sigma of 30 samples at 0.8 V | at most 0.3 step | 0.228 step | tt | met |
-| Each of the 14 steps at 0.8 V, 3 sigma of 30 samples | 0.7 to 1.3 steps | worst 1.21 steps (mean plus three sigma) | tt | met |
+| Phase-step error, worst tap, 3 sigma of 30 samples at 0.8 V | at most 0.3 step | 0.230 step | tt | met |
+| Each of the 14 steps at 0.8 V, 3 sigma of 30 samples | 0.7 to 1.3 steps | 0.750 to 1.213 steps | tt | met |
 | Start-up to full swing | at most 2 us | 0.138 us | ss_cold, 85 C | met |
-| SNDR, -6 dBFS, 500 kHz band | at least 34 dB (goal 42) | 39.63 dB | ss_cold, model | met (goal missed at three corners) |
-| Model against the whole core at 0.8 V | within 3% | 0.28% | ff_hot_1v62 | met |
-| Model against the whole core at 0.6 and 1.0 V (project rows) | within 3% | 0.39% | ff_hot | met |
-| Model against the whole core at 0.3 and 1.4 V (project rows) | within 10% | 3.56% | ss_cold_1v98 | met |
+| SNDR, -6 dBFS, 500 kHz band | at least 34 dB (goal 42) | 39.20 dB | ss_cold, model | met (goal missed at three corners) |
+| Model against the whole core at 0.8 V | within 3% | 0.19% | ff_hot_1v62 | met |
+| Model against the whole core at 0.6 and 1.0 V (project rows) | within 3% | 0.24% | ss_cold_1v98 | met |
+| Model against the whole core at 0.3 and 1.4 V (project rows) | within 10% | 3.42% | ss_cold_1v98 | met |
 | Decoder codes against the model's phase advance | 0 failures in at least 4096 | 0 in 4382 | RTL and model | met |
 | Decoder latency (project row) | at most 1 clock | 1 clock | RTL and model | met |
 | Unknown decoder outputs after reset | 0 | 0 | RTL, Icarus | met |
 | Routed decoder: router violations, setup and hold slack | 0, at least 0, at least 0 | 0, 9.378 ns, 0.164 ns | sky130hd slow and fast | met |
 | Routed decoder power at 50 MHz (reported) | | 109.2 uW slow (1.60 V), 163.5 uW fast (1.95 V); sequential 58.9 and 88.1, combinational 38.3 and 57.7, clock 12.0 and 17.6 uW | | estimate |
-| Supply pushing, 1.62 to 1.98 V (project row) | at most 10% | 9.96% | tt | met |
-| Systematic step error at 0.6, 0.8, 1.0 V (project row) | at most 0.15 step | 0.312 step at 0.6 V | tt | missed, out of reach after three recorded attempts |
+| Supply pushing, 1.62 to 1.98 V (project row) | at most 10% | 9.97% | tt | met |
+| Systematic step error at 0.6, 0.8, 1.0 V (project row) | at most 0.15 step | 0.316 step at 0.6 V | tt | missed, out of reach after three recorded attempts |
+| Input clip delay at 1.0 and 1.05 V (project row) | at most 2 ns | 2.71 ns at 1.05 V | ff_hot_1v62 | missed |
 | Ring running at every input from 0 V (project row) | above 0.1 MHz | 1.62 MHz at 0 V | ss_cold | met |
-| Ring rate at any input up to vdda (project row) | below 13/14 | 1.009 | ff_hot | missed |
-| Fall of the 64-clock mean code from 0.6 V to vdda (project row) | at most 1/64 code | 8.73 codes | ff_hot | missed |
-| Clocks to recover after a return to 0.6 V (project row) | at most 10 | 108 | ss_cold_1v98 | missed |
-| Analog current at any input (project row) | at most 60 uA | 64.3 uA | ff_hot | missed |
-| Bleed subtraction bow (project row, kabru_bias) | at most 0.2% of the I_b span | 0.152% | ss_cold | met |
+| Ring rate at any input up to vdda (project row) | below 13/14 | 1.009 | ff_hot | missed, three recorded attempts |
+| Fall of the 64-clock mean code from 0.6 V to vdda (project row) | at most 1/64 code | 8.73 codes | ff_hot | missed, three recorded attempts |
+| Clocks to recover after a return to 0.6 V (project row) | at most 10 | 110 | ss_cold_1v98 | missed, three recorded attempts |
+| Analog current at any input (project row) | at most 60 uA | 65.1 uA | ff_hot | missed, three recorded attempts |
+| Bleed subtraction bow (project row, kabru_bias) | at most 0.2% of the I_b span | 0.152% | ff_hot | met |
 | Extracted ring node spread (project row, kabru_ring) | at most 3% | 1.56% | | met |
 
-The bias current now has a floor, so the ring runs at every input down to 0 V at every
-corner, and the transconductor's input is clipped at 8/9 of the ring rail, which bounds the
-ring and the current. The clip holds the ring below 13/14 of the sample rate at ss_cold and
-ff_hot_1v62 only: at tt, ff_hot and ss_cold_1v98 the ring passes it above 1.17 to 1.3 V and
-the code falls back, and at ff_hot the current reaches 64.3 uA. A lower clip bends the
-tuning curve past its limit, and three recorded attempts at the ceiling are in the design
-notes. The return to 0.6 V after a 0 V input takes up to 108 clocks at the ss corners. These
-rows stand in signoff/pending. The decoder has one clock of loop delay, and the sampling
+The bias current has a floor, so the ring runs at every input down to 0 V at every corner,
+and the transconductor's input is clipped at 8/9 of the ring rail, which bounds the ring and
+the current. The clip holds the ring below 13/14 of the sample rate at ss_cold and
+ff_hot_1v62 only: at tt, ff_hot and ss_cold_1v98 the ring passes it between 1.1 and 1.4 V
+and the code falls back, and at ff_hot the current reaches 65.1 uA. A lower clip bends the
+tuning curve past its limit. The return to 0.6 V after an overload takes 15 to 110 clocks;
+at the ss corners part of that count is the settled code itself straying past one code on
+the uneven steps at 0.6 V. At ff_hot_1v62 the clip's knee reaches the range and delays vclip
+by up to 2.7 ns. These rows stand in signoff/pending, each overload row with three recorded
+attempts in doc/attempts. The decoder has one clock of loop delay, and the sampling
 flip-flop's resolution time at ss, -40 C, 1.62 V leaves a short mean time between failures
-(design notes, Metastability). kabru_ring and kabru_bias pass DRC, LVS and extraction in
-`signoff run signoff/kabru_ring.toml` and `signoff run signoff/kabru_bias.toml`. The
-datasheet (doc/datasheet.rst) gives every corner, the power and the error terms, and
-signoff/pending the open items.
+(design notes, Metastability). `bash .ci/run` took 41 minutes on 8 cores in that run,
+against an aim of 25 (design notes, Sign-off run times). kabru_ring and kabru_bias pass DRC,
+LVS and extraction in `signoff run signoff/kabru_ring.toml` and `signoff run
+signoff/kabru_bias.toml`. The datasheet (doc/datasheet.rst) gives every corner, the power
+and the error terms, and signoff/pending the open items.
 
 ## Blocks
 
