@@ -2,7 +2,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := kabru_gm kabru_bias kabru_ring kabru_restorer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout setup test check clean mismatch passives records trim
+.PHONY: all netlist layout setup test check clean mismatch passives records trim bow
 
 all: netlist cosim layout
 
@@ -40,6 +40,11 @@ passives: all
 trim: all
 	signoff sim benches/dev/trim.toml trim --corner tt,ss_cold,ff_hot,ff_hot_1v62,ss_cold_1v98 -j 5 --out build/trim_search
 	python3 -m kabru.trim write build/trim_search
+
+# the tuning bow split block by block (transconductor, bias, ring on its rail, rail) at the
+# five corners
+bow: all
+	signoff sim benches/dev/bow.toml bow --corner tt,ss_cold,ff_hot,ff_hot_1v62,ss_cold_1v98 -j 5 --out build/bow
 
 # SNDR against amplitude, -40 to 0 dBFS, and the SNDR budget, from the model's
 # parameters at tt and ss_cold
