@@ -67,18 +67,8 @@ def bow(folder, supply):
 
 
 def main(arguments):
-    if arguments:
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        bow(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-    except (KeyError, ValueError) as error:
-        print(f"missing or bad environment: {error}", file=sys.stderr)
-        return 1
-    except MeasurementError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_post(arguments, __doc__, lambda: bow(Path(os.environ["SIGNOFF_DIR"]),
+                                                            float(os.environ["SIGNOFF_VDD"])))
 
 
 if __name__ == "__main__":

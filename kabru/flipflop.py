@@ -90,18 +90,7 @@ def post(folder):
 
 
 def main(arguments):
-    if arguments:
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        post(Path(os.environ["SIGNOFF_DIR"]))
-    except KeyError as error:
-        print(f"missing environment: {error}", file=sys.stderr)
-        return 1
-    except MeasurementError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_post(arguments, __doc__, lambda: post(Path(os.environ["SIGNOFF_DIR"])))
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ bench whose data are missing or garbled fails instead of printing a figure.
 """
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,24 @@ RING_ORDER = [(k % TAPS, 1 if (k % TAPS % 2 == 0) != (k >= TAPS) else -1) for k 
 
 class MeasurementError(Exception):
     pass
+
+
+def run_post(arguments, usage, body):
+    """The main of a bench's post command. body() reads the environment that sign-off sets
+    and prints the figures. Arguments print the usage (exit 2); a missing or bad environment
+    entry or a failed measurement prints why (exit 1)."""
+    if arguments:
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        body()
+    except (KeyError, ValueError) as error:
+        print(f"missing or bad environment: {error}", file=sys.stderr)
+        return 1
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def read_text(path):

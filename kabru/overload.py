@@ -90,21 +90,9 @@ def overload(folder, supply, run):
 
 
 def main(arguments):
-    if arguments:
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-        run = int(float(os.environ["SIGNOFF_OVERLOAD_RUN"]))
-        overload(folder, supply, run)
-    except (KeyError, ValueError) as error:
-        print(f"missing or bad environment: {error}", file=sys.stderr)
-        return 1
-    except MeasurementError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_post(arguments, __doc__, lambda: overload(
+        Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+        int(float(os.environ["SIGNOFF_OVERLOAD_RUN"]))))
 
 
 if __name__ == "__main__":

@@ -213,20 +213,12 @@ BENCHES = {"bleed": bleed, "pushing": pushing, "quantizer": quantizer, "tracking
 
 
 def main(arguments):
+    usage = f"usage: python3 -m kabru.post {{{','.join(BENCHES)}}}"
     if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m kabru.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 2
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-        BENCHES[arguments[0]](folder, supply)
-    except (KeyError, ValueError) as error:
-        print(f"missing or bad environment: {error}", file=sys.stderr)
-        return 1
-    except MeasurementError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_post([], usage, lambda: BENCHES[arguments[0]](Path(os.environ["SIGNOFF_DIR"]),
+                                                                     float(os.environ["SIGNOFF_VDD"])))
 
 
 if __name__ == "__main__":

@@ -251,3 +251,17 @@ def test_decoding_refuses_missing_taps_and_edges():
         measure.sampled_phases(time, taps, SUPPLY / 2, [time[-1] + 1e-9])
     with pytest.raises(MeasurementError):
         measure.valid_state(14)
+
+
+def test_run_post_exit_codes(capsys):
+    def missing():
+        raise KeyError("SIGNOFF_DIR")
+
+    def failed():
+        raise MeasurementError("no crossing")
+
+    assert measure.run_post([], "usage", lambda: print("figure = 1")) == 0
+    assert measure.run_post(["extra"], "usage", lambda: None) == 2
+    assert measure.run_post([], "usage", missing) == 1
+    assert measure.run_post([], "usage", failed) == 1
+    assert "no crossing" in capsys.readouterr().err
