@@ -123,6 +123,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pend
 | Choose the trim codes | `make trim`: the trim search of `benches/dev/trim.toml` at the five corners, then `python3 -m kabru.trim write build/trim_search` writes `trim/codes.spice` (outside CI) |
 | Mismatch spreads at tt, outside CI | `make mismatch` |
 | Passives against transistors, outside CI | `make passives` |
+| Tuning bow split by block (transconductor, bias, ring on its rail), outside CI | `make bow` |
 | SNDR against amplitude and the SNDR budget, outside CI | `make records` |
 | The decoder through the stock OpenROAD flow, or its reset test | `make flow`, `make reset` |
 | The datasheet's curves from a sign-off run | `python3 -m kabru.plots build/signoff/kabru --run-name COMMIT` |
