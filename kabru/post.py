@@ -103,7 +103,8 @@ def shown_codes(columns, supply):
 
 
 def window_codes(edges, codes, window):
-    """The first CLOCKS codes shown after edges inside window, read READ_DELAY after their edge."""
+    """The first CLOCKS codes shown after the edges inside window; the last edge's code, shown
+    READ_DELAY after it, must fall inside the window too."""
     inside = np.nonzero(edges >= window[0])[0][:CLOCKS]
     if len(inside) < CLOCKS or edges[inside[-1]] + READ_DELAY > window[1]:
         raise MeasurementError(f"fewer than {CLOCKS} clocks in {window}")
@@ -197,7 +198,7 @@ def step_delay(time, driven, follower, step, before, after):
 
 def clip(columns):
     """Delay and gain of the input clip at each of CLIP_STEPS, from vin_drive, the core's vin
-    pin and vclip; prints them and returns the longest delay."""
+    pin and vclip; prints them and the longest delay."""
     delays = []
     for step, _, level in CLIP_STEPS:
         check_input(columns, "v(vin_drive)", (step + CLIP_AFTER[0], step + CLIP_AFTER[1]), level)
