@@ -41,14 +41,16 @@ NAMES = ["time", "v(vin_drive)", "v(clk)", "i(vdda)"] + TAP_NAMES
 
 
 def level_figures(columns, edges, codes, level, supply):
-    """Ring frequency, 64-clock mean code and analog current of one level."""
+    """Ring frequency, 64-clock codes and their mean, and analog current of one level."""
     time = columns["time"]
     window = (level.start, level.stop)
     check_input(columns, "v(vin_drive)", window, supply if level.input is None else level.input)
     taps = [columns[name] for name in TAP_NAMES]
+    shown = window_codes(edges, codes, window)
     return {
         "frequency": measure.tap_frequency(time, taps, supply / 2, *window),
-        "mean_code": float(np.mean(window_codes(edges, codes, window))),
+        "codes": shown,
+        "mean_code": float(np.mean(shown)),
         "current": -measure.window_mean(time, columns["i(vdda)"], *window),
     }
 
@@ -78,7 +80,7 @@ def overload(folder, supply, run):
                for level, values in zip(levels, figures) if level.returning]
     # codes of the settled window itself that lie more than one code from its mean: where
     # there are any, the recovery count runs on past the return
-    strays = [int(np.count_nonzero(np.abs(window_codes(edges, codes, (level.start, level.stop)) - values["mean_code"]) > 1))
+    strays = [int(np.count_nonzero(np.abs(values["codes"] - values["mean_code"]) > 1))
               for level, values in zip(levels, figures) if level.returning]
     frequencies = [values["frequency"] for values in figures]
     print(f"freq_min_mhz = {min(frequencies) / 1e6:.4f}")
