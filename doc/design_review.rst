@@ -477,3 +477,24 @@ ring, so they are compared against the landed core in the same run.
      - minor
      - The search's rule already refuses a code whose 0.6 V code is below 1.
      - trim search output
+
+Found after landing
+-------------------
+
+Case D1 came from an issue filed against the documents, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The phase-step row names no input, but was judged at 0.8 V alone; at 0.6 V the
+       systematic part alone is 0.316 step (CI run of beca487).
+     - serious
+     - None; shares phase_step_systematic's cause and attempts.
+     - phase_step_range, signoff/pending

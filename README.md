@@ -48,7 +48,7 @@ ss_cold, ff_hot, and the two crossings ff_hot_1v62 (ff, 85 C, 1.62 V) and ss_col
 | Code error on a 100 kHz sine | at most 1 step | 1 step | tt | met |
 | Analog supply current at 0.8 V | at most 40 uA (goal 25) | 29.2 uA | tt | met (goal missed) |
 | Tuning nonlinearity | at most 1.5% | 1.29% | ss_cold | met |
-| Phase-step error, worst tap, 3 sigma of 30 samples at 0.8 V | at most 0.3 step | 0.230 step | tt | met |
+| Phase-step error, worst tap, mean plus 3 sigma of 30 samples | at most 0.3 step | 0.230 step at 0.8 V; at 0.6 V the systematic part alone is 0.316 step | tt | met at 0.8 V; missed at 0.6 and 1.0 V, out of reach after three recorded attempts |
 | Each of the 14 steps at 0.8 V, 3 sigma of 30 samples | 0.7 to 1.3 steps | 0.750 to 1.213 steps | tt | met |
 | Start-up to full swing | at most 2 us | 0.138 us | ss_cold, 85 C | met |
 | SNDR, -6 dBFS, 500 kHz band | at least 34 dB (goal 42) | 39.20 dB | ss_cold, model | met (goal missed at three corners) |
